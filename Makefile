@@ -7,17 +7,19 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile cells/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-CELLS := ratioed_inverter_small ratioed_inverter_large
+CELLS := ratioed_inverter_small ratioed_inverter_large \
+	ptap_ring_small ptap_ring_large nwell_ring_small nwell_ring_large
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all layouts netlists figures test signoff clean
+.PHONY: all layouts netlists benches figures tests test signoff clean
 .DELETE_ON_ERROR:
 
-all: layouts netlists figures
+all: layouts netlists benches figures
 
 layouts: $(GDS)
 netlists: $(NETLISTS)
+benches: build/bench/ratioed_tb.spice
 
 # LAYOUT
 # Each cell is drawn in a folder of its own, because the kit's device
@@ -31,15 +33,28 @@ build/gds/%.gds: lib/build.tcl lib/common.tcl lib/examples.tcl $(wildcard lib/*.
 	cp build/mag/$*/$*.gds $@
 
 # SCHEMATIC NETLISTS
-build/netlist/%.spice: cells/%.sch cells/xschemrc
+build/netlist/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/*.sch cells/*.sym)
 	@mkdir -p build/netlist build/home/.xschem
 	$(XSCHEM) -o build/netlist $<
 	@test -s $@
 
-figures: layouts netlists
+# TESTBENCHES
+# A testbench is netlisted as a top level, not as a subcircuit.
+build/bench/ratioed_tb.spice: benches/ratioed/ratioed_tb.sch cells/xschemrc \
+		$(wildcard cells/ratioed_inverter_*.sym) $(wildcard cells/ratioed_inverter_*.sch)
+	@mkdir -p build/bench build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile cells/xschemrc \
+		--tcl 'set undo_type memory; set top_is_subckt 0' -o build/bench $<
+	@test -s $@
+	@! grep -H 'IS MISSING' $@
+
+figures: layouts netlists benches
 	signoff run signoff/primitives.toml --only spec | tail -n 30
 
-test: layouts netlists
+tests: benches
+	tclsh tests/run.tcl
+
+test: layouts netlists benches tests
 	signoff run signoff/primitives.toml
 
 signoff: test

@@ -1,26 +1,33 @@
 # Draws one example cell, named by the CELL environment variable, into the
-# current folder as .mag files and writes its GDS beside them.
+# current folder as .mag files and writes its GDS beside them. An example
+# that wraps another (enclose) has that one drawn and saved first.
 
 set lib [file dirname [file normalize [info script]]]
 source $lib/common.tcl
 foreach generator {ratioed_inverter ptap_ring nwell_ring} {
-    if {[file exists $lib/$generator.tcl]} {
-        source $lib/$generator.tcl
-    }
+    source $lib/$generator.tcl
 }
 source $lib/examples.tcl
 
-set cell $env(CELL)
-if {![dict exists $examples $cell]} {
-    puts stderr "build.tcl: no example named $cell"
-    quit -noprompt
+proc build_example {cell} {
+    global examples
+    if {![dict exists $examples $cell]} {
+        error "no example named $cell"
+    }
+    lassign [dict get $examples $cell] generator params
+    if {[dict exists $params enclose]} {
+        build_example [dict get $params enclose]
+    }
+    $generator $cell {*}$params
+    save $cell
+    writeall force
 }
-lassign [dict get $examples $cell] generator params
-if {[catch {$generator $cell {*}$params} message]} {
+
+set cell $env(CELL)
+if {[catch {build_example $cell} message]} {
     puts stderr "build.tcl: $cell: $message"
     exit 1
 }
-save $cell
-writeall force
+load $cell
 gds write $cell.gds
 quit -noprompt

@@ -18,13 +18,19 @@ proc pin {name layer x1 y1 x2 y2 {class bidirectional}} {
 }
 
 # VIAS
-# A contact is painted with its metal pads, each 0.32 um square, so the
-# enclosure rules hold on any strap that is narrower than the cut.
+# A contact is painted with its metal pads (0.32 um square for via1, 0.4 um
+# for via2), so the enclosure rules hold on any strap narrower than the cut.
 
 proc via1_at {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2_at {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
 # KIT DEVICES

@@ -1,0 +1,126 @@
+Design review
+=============
+
+Letkick watches both pads of a full-speed pair and answers the two single-ended edges of the EOP with a shaped, current-limited charge. Scenario 1 (J to SE0) injects into both pads, and scenario 2 (SE0 to J) drains padp and injects into padn. This note keeps every fault found against that design, the rule that closes it, and the check that holds it.
+
+Nothing of the guard is built yet. Only the ratioed inverter primitive and its testbench exist, so most checks named here are still to come. Each of those stands in the pending list under the key given in the last column, and a row leaves that list only when its check has run and passed.
+
+Findings of the design review
+-----------------------------
+
+The twelve findings of "Design review of the Letkick plan" were all fixed in the plan ("Letkick architecture", sections Operation, Figures and Planted faults) without easing any requirement. The numbers follow that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 32 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At tt with 4 ns edges the scenario-2 legs were released about 8 ns into the edge, while the overshoot peaks near 18 ns. A profile that short cut the excess by about 19%, against the 40% required.
+     - high
+     - The padp sink and padn source legs stay at full current for at least 20 ns after the comparator trip, timed by the trimmed time base. They are released over their RC only after that hold and after the upper detector has seen padp above 2.5 V.
+     - Not yet. overshoot_cut at 4 ns and the stretch row drain_hold on the eop testbench, Release 2 (plan:row:overshoot_cut, plan:row:drain_hold).
+   * - 2
+     - A long-channel pull-up of a few uA needs 10 to 20 ns to lift the detector output to the level-down threshold, and the falling pad drags the node back. The undershoot peaks 8 ns after the crossing, so the injection came too late. A 400 mV trip cannot be had at speed with a g5v0d10v5 input, which would sit deep in subthreshold.
+     - high
+     - The detector node is kept small and its pull-up is starved by a mirrored bias of a few uA, so the ratio sets the trip and the bias sets the speed. The tt trip is aimed at 0.5 to 0.8 V. The path from the Vt1 crossing to 50% of the source-leg limit gets 4 ns at ss_cold_low.
+     - In part by the ratioed inverter testbench, which prints the trip (ratioed.trip_mv, stretch row detector_trip) and the delay to a level-down threshold on a ramp falling to -0.7 V (ratioed.delay_ns). The full path waits for undershoot_cut and the stretch row scenario1_latency, Release 2 (plan:row:undershoot_cut, plan:row:scenario1_latency).
+   * - 3
+     - The XNOR pulsed on both edges of the OR. At the SE0-to-J edge it fed padp while the sink drained it, and in a one-bit EOP it injected into an overshooting padp. On an empty port or a detach the decaying pad fired the legs, the charge lifted the pads back over the trip, and the cycle repeated about every 0.9 us.
+     - high
+     - The pulse is gated to the falling edge of the OR and needs the upper detector to have seen padp above 2.5 V within the last 30 ns. After a fire the window is held off until J returns, and the padp source leg is blocked while the FSM is armed.
+     - Not yet. dribble_no_harm on the one-bit EOP of the eop testbench and detach_quiet on the detach testbench, Release 2 (plan:row:dribble_no_harm, plan:row:detach_quiet).
+   * - 4
+     - An RC ramp on the switch gate gives a fall no more than about 2.2 times its rise at tt, where the calibrated profile needs 7.5. Sized for the slow fall, the switch never turned on inside the window. A window figure taken at the gate node read within 1% while the real release moved by -23% to +32%.
+     - high
+     - The switch turns on through a low-resistance path and is released through the trimmed RC. rcwin.window_ns is taken on the leg current, from the fire edge to the current falling through 50% of its limit.
+     - Not yet. rc_window on the rcwin testbench, and the rise and fall figures of the leg testbench, Release 2 (plan:row:rc_window, plan:bench:leg).
+   * - 5
+     - A delta-VBE current alone runs from 0.70 of its tt value at ss_cold_low to 1.47 at ff_hot_high. Sized for the padn cut at ss_cold_low, the padn source leg would give about 17 mA at ff_hot_high in scenario 1, more than the 15 mA that the calibration found worse than no guard.
+     - high
+     - A VBE/R term is added to the delta-VBE/R term for a current nearly flat over temperature, and its resistor is trimmed by the same code as the RC. The padn source leg gets two limiter levels, about 5 mA for scenario 1 and about 10 mA while armed.
+     - Not yet. undershoot_cut at ff_hot_high with 4 ns edges and the printed leg.peak_ma, Release 2. The parts of the reference are held by delta_vbe and trim_span of the primitives specification, Release 1 (primitives:spec:delta_vbe, primitives:spec:trim_span).
+   * - 6
+     - At ss_cold_low with 4 ns edges the padn minimum falls inside the padp edge. Comparator slew, the level-down, the FSM gates and the shift back to 3.3 V took about 5 ns, so the ramp began after the minimum. Even an ideal source started at the edge reached only a 36% cut.
+     - high
+     - start is shifted into the 3.3 V domain while SE0 lasts, and the comparator gets its full bias only while armed. Its output fires the padp sink and padn source legs directly in the 3.3 V domain, within 2 ns of the skew crossing at ss_cold_low.
+     - Not yet. undershoot_cut at ss_cold_low and the stretch row scenario2_latency, Release 2 (plan:row:scenario2_latency).
+   * - 7
+     - With 4 ns edges the comparator's end pulse lasts about 8 ns, well under the 20.8 ns clock period, so a Mealy output saw it on only about 38% of EOPs. The comparator then stayed armed into the next packet and fired on its first K-to-J edge.
+     - high
+     - The comparator sets an asynchronous end latch. The FSM reads the latch through its own synchroniser, drops start and clears the latch.
+     - Not yet. A gate-level FSM test with end placed at every clk phase, and the second EOP of the eop stimulus, which fails unless the FSM is back in idle, Release 2 (plan:test:fsm_end_phase, plan:bench:eop).
+   * - 8
+     - A count over every terminal pair could not reach zero at any corner. Each undershoot forward-biases the pad-facing NMOS drains, a J at 3.3 V does the same to the PMOS drains when vddio is 2.97 V, and ff_hot_high puts 1.98 V on core devices that the PDK models only to 1.95 V.
+     - high
+     - Only oxide and drain stress is counted: 1.98 V on core devices, 5.5 V gate and 10.5 V drain on g5v0d10v5 devices, held for at least 0.2 ns. Pad junction forward bias is printed as eop.soa_forward_mv and counted nowhere. The datasheet states the PDK's 1.95 V model limit.
+     - Not yet. device_stress and device_stress_traffic, once the SOA checker exists. The checker is first run on the disabled system testbench of Release 1 with cases just past each limit (plan:tool:soa, plan:row:device_stress, plan:row:device_stress_traffic).
+   * - 9
+     - Swapping the two detectors' sizes never opened a J/K window, because the pads are never both below 0.76 V in traffic. Halving every device of a leg kept its ratio and its current. An RC short could void the eop run through a failed trim search, a layout fault voids any probe of an unlabelled inner net, and a void run is no catch.
+     - medium
+     - The faults are defined exactly: sizes exchanged inside each detector, and only the output branch of the padp sink leg halved. A trim search that misses keeps its end-of-range code and prints its figures. The eop testbench probes only nets labelled in the top cell. Each fault is run once at tt and listed only when report.json shows its row failing on a measured figure.
+     - Not yet. The five planted faults of Release 3 (plan:fault:w_halved, plan:fault:rc_shorted, plan:fault:mirror_opened, plan:fault:ratios_swapped, plan:fault:ring_deleted).
+   * - 10
+     - On the first estimates the jk runs alone took 96 to 180 CPU minutes and the whole CI run 264 to 504, so CI could not finish in 60 minutes on two cores, and one jk deck could reach signoff's 30-minute limit per run.
+     - high
+     - CI is budgeted at about 100 CPU minutes. jk runs with en high at 4 ns only and may stop at its first fire, the 20 ns traffic moves to the PVT run as jk_quiet_slow, one eop transient carries both EOPs, and every testbench sets its own minutes. The PVT run is stated at 30 to 60 CPU hours.
+     - Not yet. Measured times per check on 8 cores and on 2, entered as each guard testbench and fault lands in Release 2 and 3 (plan:doc:ci).
+   * - 11
+     - With vddio up before vdd the cross-coupled level shifters wake in an unknown state and a source leg can come up on. Dropping en during a fire stopped the bias and cut a 10 mA leg in about 1 ns, which kicked padn by about 1.3 V.
+     - medium
+     - A power-good hold in the vddio domain keeps every leg off and the level shifters defined until both supplies are up. en acts only in idle, and a fire in progress is released over its RC before the bias stops.
+     - Not yet. powerup_quiet and enable_drop on the modes testbench, Release 2 (plan:row:powerup_quiet, plan:row:enable_drop).
+   * - 12
+     - At 4 ns the deepest disabled undershoot is the scenario-2 padn one (-1.02 V). A single cut taken over both edges therefore let a scenario-1 cut of 8% pass.
+     - medium
+     - eop.us_cut_pct is printed once for each pad and edge that undershoots, and each is judged on its own.
+     - Not yet. undershoot_cut on the eop testbench, Release 2 (plan:row:undershoot_cut).
+
+Cases of the second review
+--------------------------
+
+Issue 8 ("Cases from a second review of the plan") raised six cases against parts that are not built yet: the FSM, the window, the comparator, the legs, the trim and the system testbench. We judged each against "Letkick architecture" by reading and hand calculation only, and none has been simulated. All six hold for the plan. Each rule below is what the part must follow when it is built, and each case stays on the pending list until a check of that part shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Rule
+     - Covered by
+   * - 1
+     - A long SE0 (an empty port or a bus reset) arms the FSM, and only a comparator trip disarms it. When the device's 1.5 kohm pull-up then lifts padp, the comparator fires. The 10 mA sink beats the pull-up's 2.2 mA and pins padp near 0 V, while padn is driven towards vddio. Release waits for padp above 2.5 V, which never comes, so the legs stay on and the port never sees J. The detach stimulus ends before any attach, and every other J on the testbench is driven through about 45 ohm.
+     - high
+     - The FSM disarms when SE0 outlasts the longest EOP and stays disarmed until J is seen again. Every hold ends after a fixed maximum time, whether or not padp has passed 2.5 V. The system testbench gets an attach and a reset release through 1.5 kohm.
+     - Not yet. fsm and leg blocks, and an attach case on the detach testbench, Release 2 (plan:case:attach_release).
+   * - 2
+     - An EOP can follow a K bit, and every handshake packet ends in K, because its PID and complement hold four zeros and NRZI brings the line back to the state in which SYNC ended. At the K-to-SE0 edge padn falls while padp is already low, the mirror of scenario 1 with the same kick. padp was last high several bits earlier, so the 30 ns qualification blocks the window and neither source leg fires. Both EOPs of the eop stimulus follow a J.
+     - high
+     - The window is qualified by a recent driven J or a recent driven K, which needs an upper detector on padn matching the one on padp. The eop stimulus contains a K-ended EOP, and its undershoots are judged under undershoot_cut.
+     - Not yet. window and upper blocks and the eop testbench, Release 2 (plan:case:k_ended_eop).
+   * - 3
+     - trim[5:0] is an input, and nothing in the guard times its RC against clk or reports it, so a real part has no way to find its code. The rcwin testbench finds the code from a fixed fire pulse and an internal leg current, neither of which a user can reach, so rc_window passes while silicon runs at 0.74 to 1.35 of the nominal RC. The hold can then shrink to about 15 ns, ahead of the 18 ns overshoot peak, and the bias current trimmed by the same code is off too.
+     - high
+     - The trim code is chosen from what the guard itself reports. A replica of the trimmed RC is timed against clk and its result is brought out on an output port. The rcwin search reads only that port.
+     - Not yet. A replica beside the trim string, the new port, and the rcwin testbench, Release 2 (plan:case:trim_readout).
+   * - 4
+     - The synchroniser delays the SE0 of a one-bit EOP but does not shorten it. About 82 ns is 3.9 clock periods, so the counter still collects three SE0 samples and start rises 83 to 104 ns after SE0 began, with padp already rising or in J. The comparator wakes with padp far above padn and fires, draining padp and feeding padn during J. The pads are pulled inward, so dribble_no_harm does not see it.
+     - medium
+     - A scenario-2 fire needs the comparator to have settled low while armed with both pads in SE0. An arm that finds J already back ends without a fire. The eop testbench fails on any scenario-2 fire in the one-bit EOP.
+     - Not yet. fsm and cmp blocks and the eop testbench, Release 2 (plan:case:one_bit_arm).
+   * - 5
+     - The armed state selects the 10 mA level of the padn source leg. The trip sets the end latch, and start falls 21 to 42 ns later depending on the clk phase, while the leg holds for at least 20 ns and then falls for at least 10 ns. start therefore often drops with the leg still on, and the limiter steps to 5 mA at logic speed around the RC, a kick of roughly half a volt. The eop testbench runs one clk phase only.
+     - high
+     - A leg latches its limiter level and its arming at the fire and keeps them until its own release has finished, so start falling never changes a leg that conducts. The eop testbench runs several clk phases across one period and is judged on the worst.
+     - Not yet. leg and fsm blocks and the eop testbench, Release 2 (plan:case:fire_level_latch).
+   * - 6
+     - Only en low resets the FSM, and the modes testbench keeps en high through power-up. The power-good hold keeps the legs off but leaves the FSM, counter, synchronisers and end latch as they wake, and the armed state is a valid state that recovery keeps. A part that wakes armed with the bus in J fires both 10 mA legs when power-good lets go. ngspice wakes the flops the same way on every run, so powerup_quiet can pass.
+     - medium
+     - Power-good resets the FSM, counter, synchronisers and end latch, and the legs are freed only once that reset is done. The modes testbench starts the flops in the armed state.
+     - Not yet. fsm and bias blocks and the modes testbench, Release 2 (plan:case:powerup_reset).

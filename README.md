@@ -1,0 +1,26 @@
+# Letkick
+
+Letkick is an over-stress guard for a 3.3 V USB full-speed pad pair on SKY130. The pads sit behind a board common-mode choke, which kicks back at the single-ended edges of the end-of-packet. The guard recognises those two edges and injects or drains a shaped, current-limited charge into the pads for a few tens of nanoseconds, and is idle at every other time. It follows the circuit of "EOS Protection Circuit for USB2 Transceiver" (sections IV and V), rebuilt with SKY130 devices.
+
+The guard is built from a library of Magic primitives. Each generator in lib/ is a Magic Tcl procedure that draws one parameterised cell from the PDK's device generators and its own wiring, rings and labels. Every generator has two example cells, each with an xschem schematic in cells/, a layout built from source, and a testbench.
+
+| Generator | Examples | State |
+| --- | --- | --- |
+| ratioed_inverter | ratioed_inverter_small (bias-starved pull-up), ratioed_inverter_large (long pull-up) | built, DRC, LVS, PEX and bench |
+| ptap_ring | ptap_ring_small, ptap_ring_large | built, DRC, LVS and PEX |
+| nwell_ring | nwell_ring_small, nwell_ring_large | built, DRC, LVS and PEX |
+
+The other generators, the guard and its system bench are not built yet. signoff/pending lists every item still open.
+
+## Use
+
+    make          # draw every layout, netlist every schematic, print the library's figures at tt
+    make test     # the project's own tests, then sign-off of the library
+
+Everything is built into build/. Figures of the library and the run that made each are in doc/library.md, and CI times in doc/ci.md.
+
+## Tools
+
+The PDK (sky130A, from $PDK_ROOT, default /opt/pdk) is read at build time and nothing of it is copied here. The flow needs Magic 8.3, xschem 3.4, ngspice 45, netgen 1.5, KLayout 0.30, tclsh 8.6 with tcltest, GNU make, and `signoff`.
+
+`signoff` is the project's sign-off. It runs DRC, LVS, extraction and the testbenches on the extracted netlists at the corners of the locked specification (signoff/*.limits.toml). Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure is on signoff/pending and is not a sign-off.
