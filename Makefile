@@ -48,8 +48,11 @@ build/bench/ratioed_tb.spice: benches/ratioed/ratioed_tb.sch cells/xschemrc \
 	@test -s $@
 	@! grep -H 'IS MISSING' $@
 
+# LIBRARY FIGURES AT TT
+BENCHES := ratioed
+
 figures: layouts netlists benches
-	signoff run signoff/primitives.toml --only spec | tail -n 30
+	signoff sim signoff/primitives.toml $(BENCHES) --corner tt
 
 tests: benches
 	tclsh tests/run.tcl
