@@ -83,7 +83,7 @@ The twelve findings of "Design review of the Letkick plan" were all fixed in the
 Cases of the second review
 --------------------------
 
-Issue 8 ("Cases from a second review of the plan") raised six cases against parts that are not built yet: the FSM, the window, the comparator, the legs, the trim and the system testbench. We judged each against "Letkick architecture" by reading and hand calculation only, and none has been simulated. All six hold for the plan. Each rule below is what the part must follow when it is built, and each case stays on the pending list until a check of that part shows it.
+"Cases from a second review of the plan" raised six cases against parts that are not built yet: the FSM, the window, the comparator, the legs, the trim and the system testbench. We judged each against "Letkick architecture" by reading and hand calculation only, and none has been simulated. All six hold for the plan. Each rule below is what the part must follow when it is built, and each case stays on the pending list until a check of that part shows it.
 
 .. list-table::
    :header-rows: 1

@@ -1,13 +1,12 @@
-# Draws one example cell, named by the CELL environment variable, into the
-# current folder as .mag files and writes its GDS beside them. An example
-# that wraps another (enclose) has that one drawn and saved first.
-
 set lib [file dirname [file normalize [info script]]]
 source $lib/common.tcl
 foreach generator {ratioed_inverter ptap_ring nwell_ring} {
     source $lib/$generator.tcl
 }
 source $lib/examples.tcl
+
+# An example that wraps another (enclose) reads that one's ports from its
+# saved .mag, so the inner example is drawn and saved first.
 
 proc build_example {cell} {
     global examples

@@ -1,8 +1,8 @@
 source [file join [file dirname [info script]] ptap_ring.tcl]
 
-# N-well collector ring with a thick-oxide n+ tap. The opening is the space
-# inside the n-well and ring is the width of the tap diffusion. Like the
-# p-tap ring it is either empty or wraps the cell named by enclose.
+# N-WELL COLLECTOR RING
+# The opening is the space inside the n-well, and ring is the width of the
+# tap diffusion.
 
 proc nwell_ring {cell args} {
     set p [dict merge {width 8 height 8 ring 0.6 port vddio enclose "" margin 1.0} $args]

@@ -1,6 +1,5 @@
-# P-tap guard ring in the substrate. The opening is the space inside the tap
-# diffusion. It is either empty and centred on the origin, or holds an
-# instance of the cell named by enclose, which the ring then wraps.
+# P-TAP RING
+# The opening is the space inside the tap diffusion.
 
 proc ptap_ring {cell args} {
     set p [dict merge {width 4 height 4 ring 0.6 port vss enclose "" margin 1.2} $args]

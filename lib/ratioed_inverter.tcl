@@ -1,7 +1,6 @@
-# Ratioed inverter on g5v0d10v5 devices. The input NMOS sits in its p-tap
-# guard ring, the pull-up PMOS above it in its n-tap ring. The pull-up is
-# either a PMOS whose gate is a bias input (pullup starved) or a long PMOS
-# with its gate tied to vss (pullup long).
+# RATIOED INVERTER
+# pullup starved takes the PMOS gate from the bias input vbp, pullup long
+# ties it to vss.
 
 proc ratioed_inverter {cell args} {
     set p [dict merge {
