@@ -4,8 +4,9 @@ export PDK_ROOT PDK
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile cells/xschemrc \
-	--tcl 'set undo_type memory; set top_is_subckt 1'
+XSCHEM = HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile cells/xschemrc \
+	--tcl 'set undo_type memory; set top_is_subckt $(TOP_IS_SUBCKT)'
+TOP_IS_SUBCKT := 1
 
 CELLS := ratioed_inverter_small ratioed_inverter_large \
 	ptap_ring_small ptap_ring_large nwell_ring_small nwell_ring_large
@@ -40,11 +41,11 @@ build/netlist/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/*.sch cells/*
 
 # TESTBENCHES
 # A testbench is netlisted as a top level, not as a subcircuit.
+build/bench/ratioed_tb.spice: TOP_IS_SUBCKT := 0
 build/bench/ratioed_tb.spice: benches/ratioed/ratioed_tb.sch cells/xschemrc \
 		$(wildcard cells/ratioed_inverter_*.sym) $(wildcard cells/ratioed_inverter_*.sch)
 	@mkdir -p build/bench build/home/.xschem
-	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile cells/xschemrc \
-		--tcl 'set undo_type memory; set top_is_subckt 0' -o build/bench $<
+	$(XSCHEM) -o build/bench $<
 	@test -s $@
 	@! grep -H 'IS MISSING' $@
 

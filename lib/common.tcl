@@ -103,3 +103,27 @@ proc mag_geometry {file} {
         ring [list $rx1 $ry1 $rx2 $ry2] \
         bbox $bbox
 }
+
+# PORTS OF A SAVED CELL
+# Name, layer, label box and class of every port, in port order.
+
+proc mag_ports {file} {
+    set channel [open $file r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set ports {}
+    set label ""
+    foreach line $lines {
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $line -> layer x1 y1 x2 y2 name]} {
+            set label [list $name $layer [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+        } elseif {[regexp {^port (\d+) \S+ \S+ (\S+)} $line -> index class] && $label ne ""} {
+            lappend ports [list $index [concat $label $class]]
+            set label ""
+        }
+    }
+    if {[llength $ports] == 0} {
+        error "$file: no ports found"
+    }
+    lmap entry [lsort -integer -index 0 $ports] {lindex $entry 1}
+}

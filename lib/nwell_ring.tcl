@@ -14,7 +14,7 @@ proc nwell_ring {cell args} {
     # The kit asks 0.33 um of n-well around a 3.3 V tap, 0.07 um is margin.
     set overlap 0.4
     set ring [dict get $p ring]
-    lassign [ring_opening $p 0] x1 y1 x2 y2
+    lassign [ring_opening $p] x1 y1 x2 y2
     ring_frame nwell $x1 $y1 $x2 $y2 [expr {$ring + 2 * $overlap}]
 
     set x1 [expr {$x1 - $overlap}]

@@ -8,7 +8,7 @@ proc ptap_ring {cell args} {
     load $cell -force
     units microns
 
-    lassign [ring_opening $p 0] x1 y1 x2 y2
+    lassign [ring_opening $p] x1 y1 x2 y2
     tap_frame mvpsubdiff mvpsubdiffcont $x1 $y1 $x2 $y2 [dict get $p ring]
     ring_ports $p $x1 $y1 $x2 $y2
 
@@ -75,10 +75,9 @@ proc ring_frame {layer x1 y1 x2 y2 ring} {
 }
 
 # OPENING
-# Around an enclosed cell the opening is its bounding box grown by margin
-# plus the extra room an outer layer (the n-well) needs inside the tap.
+# Around an enclosed cell the opening is its bounding box grown by margin.
 
-proc ring_opening {p extra} {
+proc ring_opening {p} {
     set enclose [dict get $p enclose]
     if {$enclose eq ""} {
         set x [expr {[dict get $p width] / 2.0}]
@@ -90,7 +89,7 @@ proc ring_opening {p extra} {
     select cell xcore
     lassign [box values] bx1 by1 bx2 by2
     select clear
-    set grow [expr {[dict get $p margin] + $extra}]
+    set grow [dict get $p margin]
     list [on_grid [expr {$bx1 - $grow}]] [on_grid [expr {$by1 - $grow}]] \
          [on_grid [expr {$bx2 + $grow}]] [on_grid [expr {$by2 + $grow}]]
 }
@@ -133,25 +132,4 @@ proc ring_ports {p x1 y1 x2 y2} {
         via2_at $x $ty
     }
     rect metal3 [expr {min($tx, $side) - 0.2}] [expr {$ty - 0.2}] [expr {max($tx, $side) + 0.2}] [expr {$ty + 0.2}]
-}
-
-proc mag_ports {file} {
-    set channel [open $file r]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set ports {}
-    set label ""
-    foreach line $lines {
-        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $line -> layer x1 y1 x2 y2 name]} {
-            set label [list $name $layer [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
-        } elseif {[regexp {^port (\d+) \S+ \S+ (\S+)} $line -> index class] && $label ne ""} {
-            lappend ports [list $index [concat $label $class]]
-            set label ""
-        }
-    }
-    if {[llength $ports] == 0} {
-        error "$file: no ports found"
-    }
-    lmap entry [lsort -integer -index 0 $ports] {lindex $entry 1}
 }
