@@ -4,6 +4,8 @@ Every cell of the library is drawn by a Magic Tcl generator in lib/ from the PDK
 
 Three of the nine generators exist so far. The others are listed in signoff/pending.
 
+The sizes below are the bounding boxes of build/gds/CELL.gds and the areas are signoff's CELL.area_um2, both from `make layouts` and `signoff run signoff/primitives.toml` at commit 6983542. Since then the generators have changed only in comments (commit 0ada357) and in code structure (commit 230df30), and an XOR of every layer of the six layouts built at those two commits found no differing shape.
+
 ## Ratioed inverter
 
 The detector of the guard is a ratioed inverter on vddio whose input NMOS faces the pad. Both devices are g5v0d10v5. The input NMOS sits in its p-tap guard ring with its gate contacts on the bottom side, and the pull-up PMOS sits above it in its n-tap ring with its gate contacts on the top side. Sources are strapped in metal2 to the rings, and the drains meet on a metal1 bar between the two rings.
