@@ -5,22 +5,23 @@ export PDK_ROOT PDK
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM = HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile cells/xschemrc \
-	--tcl 'set undo_type memory; set top_is_subckt $(TOP_IS_SUBCKT)'
+	--tcl 'set undo_type memory; set top_is_subckt $(TOP_IS_SUBCKT)$(XSCHEM_VARS)'
 TOP_IS_SUBCKT := 1
+XSCHEM_VARS :=
 
 CELLS := ratioed_inverter_small ratioed_inverter_large \
 	ptap_ring_small ptap_ring_large nwell_ring_small nwell_ring_large
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all layouts netlists benches figures tests test signoff clean
+.PHONY: all layouts netlists benches system figures bench plots tests test signoff clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists benches figures
 
 layouts: $(GDS)
 netlists: $(NETLISTS)
-benches: build/bench/ratioed_tb.spice
+benches: build/bench/ratioed_tb.spice system
 
 # LAYOUT
 # Each cell is drawn in a folder of its own, because the kit's device
@@ -49,11 +50,74 @@ build/bench/ratioed_tb.spice: benches/ratioed/ratioed_tb.sch cells/xschemrc \
 	@test -s $@
 	@! grep -H 'IS MISSING' $@
 
-# LIBRARY FIGURES AT TT
+# SYSTEM TESTBENCH
+# One schematic gives a deck for each stimulus and pad fill. The stimulus
+# and the fill are chosen when the schematic is netlisted.
+SYSTEM_BENCHES := eop_none eop_standin jk_none jk_standin
+SYSTEM_DECKS := $(SYSTEM_BENCHES:%=build/bench/system_%.spice)
+SYSTEM_INPUTS := build/bench/system_eop.stim build/bench/system_jk.stim \
+	build/bench/pad_fill_none.spice build/bench/pad_fill_standin.spice
+
+system: $(SYSTEM_DECKS) $(SYSTEM_INPUTS)
+
+build/bench/system_%.stim: benches/system/stimulus.tcl
+	@mkdir -p build/bench
+	tclsh $< $* $@
+
+build/bench/pad_fill_%.spice: benches/system/pad_fill_%.sch cells/xschemrc
+	@mkdir -p build/bench build/home/.xschem
+	$(XSCHEM) -o build/bench $<
+	@test -s $@
+
+$(SYSTEM_DECKS): TOP_IS_SUBCKT := 0
+$(SYSTEM_DECKS): XSCHEM_VARS = ; set bench_stimulus $(word 1,$(subst _, ,$*)); set bench_fill $(word 2,$(subst _, ,$*))
+$(SYSTEM_DECKS): build/bench/system_%.spice: benches/system/system_tb.sch cells/xschemrc \
+		$(wildcard benches/system/*.sym benches/system/*.sch)
+	@rm -rf build/bench/$*
+	@mkdir -p build/bench/$* build/home/.xschem
+	$(XSCHEM) -o build/bench/$* $<
+	@! grep -H 'IS MISSING' build/bench/$*/system_tb.spice
+	mv build/bench/$*/system_tb.spice $@
+	@rm -rf build/bench/$*
+
+# DISABLED REFERENCE
+# Every fill and stimulus at the three CI corners, both rise times and the
+# three TX resistances. `make` runs the stand-in at tt only.
+SYSTEM_AT := --at trise=4n,20n --at rtx=42.75,45,47.25
+SYSTEM_CORNERS := tt ss_cold_low ff_hot_high
+
+bench: system
+	@rm -rf build/bench/runs
+	for bench in $(SYSTEM_BENCHES); do \
+		for corner in $(SYSTEM_CORNERS); do \
+			signoff sim signoff/system.toml $$bench --corner $$corner $(SYSTEM_AT) || exit 1; \
+			mkdir -p build/bench/runs/$$bench/$$corner; \
+			cp -r build/signoff/system.sim.$$bench/spec/$$bench/. build/bench/runs/$$bench/$$corner/; \
+		done; \
+	done
+	tclsh benches/system/table.tcl build/bench/runs
+
+# PLOTS FOR THE TESTBENCH NOTE
+# Drawn from the stand-in at tt with 4 ns edges. ngspice exits 1 on a deck
+# that holds no circuit, so its log is read instead of its exit code.
+# rsvg-convert comes from Debian's librsvg2-bin and is needed here only.
+plots: system
+	signoff sim signoff/system.toml eop_standin --corner tt --at trise=4n
+	signoff sim signoff/system.toml jk_standin --corner tt --at trise=4n
+	@mkdir -p build/plots doc/plots
+	cd build/plots && rm -f *.svg && { ngspice -b $(CURDIR)/benches/system/plots.spice > plots.log 2>&1 || true; }
+	@! grep -H -E 'No such file|no data read|no such vector|not defined' build/plots/plots.log
+	for plot in scenario1 scenario2 traffic; do \
+		sed 's/Helvetica/DejaVu Sans/g' build/plots/$$plot.svg > build/plots/$$plot.fixed.svg && \
+		rsvg-convert -b white -o doc/plots/$$plot.png build/plots/$$plot.fixed.svg || exit 1; \
+	done
+
+# FIGURES AT TT
 BENCHES := ratioed
 
 figures: layouts netlists benches
 	signoff sim signoff/primitives.toml $(BENCHES) --corner tt
+	signoff sim signoff/system.toml eop_standin jk_standin --corner tt --at trise=4n,20n
 
 tests: benches
 	tclsh tests/run.tcl

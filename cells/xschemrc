@@ -1,2 +1,3 @@
 source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
 append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
+append XSCHEM_LIBRARY_PATH :[file normalize [file dirname [info script]]/../benches/system]

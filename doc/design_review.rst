@@ -3,7 +3,7 @@ Design review
 
 Letkick watches both pads of a full-speed pair and answers the two single-ended edges of the EOP with a shaped, current-limited charge. Scenario 1 (J to SE0) injects into both pads, and scenario 2 (SE0 to J) drains padp and injects into padn. This note keeps every fault found against that design, the rule that closes it, and the check that holds it.
 
-Nothing of the guard is built yet. Only the ratioed inverter primitive and its testbench exist, so most checks named here are still to come. Each of those stands in the pending list under the key given in the last column, and a row leaves that list only when its check has run and passed.
+Nothing of the guard is built yet. The ratioed inverter primitive, the ring generators and the system testbench with its disabled reference exist, so most checks named here are still to come. Each of those stands in the pending list under the key given in the last column, and a row leaves that list only when its check has run and passed.
 
 Findings of the design review
 -----------------------------
@@ -58,7 +58,7 @@ The twelve findings of "Design review of the Letkick plan" were all fixed in the
      - A count over every terminal pair could not reach zero at any corner. Each undershoot forward-biases the pad-facing NMOS drains, a J at 3.3 V does the same to the PMOS drains when vddio is 2.97 V, and ff_hot_high puts 1.98 V on core devices that the PDK models only to 1.95 V.
      - high
      - Only oxide and drain stress is counted: 1.98 V on core devices, 5.5 V gate and 10.5 V drain on g5v0d10v5 devices, held for at least 0.2 ns. Pad junction forward bias is printed as eop.soa_forward_mv and counted nowhere. The datasheet states the PDK's 1.95 V model limit.
-     - Not yet. device_stress and device_stress_traffic, once the SOA checker exists. The checker is first run on the disabled system testbench of Release 1 with cases just past each limit (plan:tool:soa, plan:row:device_stress, plan:row:device_stress_traffic).
+     - In part. tools/soa.tcl counts oxide and drain stress with the 0.2 ns rule and prints the pad junction forward bias, with tests/soa.test holding a case just past each limit. It runs as the post script of the stand-in system testbench, which counts 0 at the three CI corners (doc/bench.md). The rows device_stress and device_stress_traffic wait for the guard, Release 2 (plan:row:device_stress, plan:row:device_stress_traffic).
    * - 9
      - Swapping the two detectors' sizes never opened a J/K window, because the pads are never both below 0.76 V in traffic. Halving every device of a leg kept its ratio and its current. An RC short could void the eop run through a failed trim search, a layout fault voids any probe of an unlabelled inner net, and a void run is no catch.
      - medium
@@ -78,7 +78,7 @@ The twelve findings of "Design review of the Letkick plan" were all fixed in the
      - At 4 ns the deepest disabled undershoot is the scenario-2 padn one (-1.02 V). A single cut taken over both edges therefore let a scenario-1 cut of 8% pass.
      - medium
      - eop.us_cut_pct is printed once for each pad and edge that undershoots, and each is judged on its own.
-     - Not yet. undershoot_cut on the eop testbench, Release 2 (plan:row:undershoot_cut).
+     - In part. The system testbench prints the disabled undershoot of each pad at each edge (J-SE0, K-SE0 and SE0-J) and stops when one is under 50 mV. The cut waits for undershoot_cut on the eop testbench, Release 2 (plan:row:undershoot_cut).
 
 Cases of the second review
 --------------------------
@@ -103,7 +103,7 @@ Cases of the second review
      - An EOP can follow a K bit, and every handshake packet ends in K, because its PID and complement hold four zeros and NRZI brings the line back to the state in which SYNC ended. At the K-to-SE0 edge padn falls while padp is already low, the mirror of scenario 1 with the same kick. padp was last high several bits earlier, so the 30 ns qualification blocks the window and neither source leg fires. Both EOPs of the eop stimulus follow a J.
      - high
      - The window is qualified by a recent driven J or a recent driven K, which needs an upper detector on padn matching the one on padp. The eop stimulus contains a K-ended EOP, and its undershoots are judged under undershoot_cut.
-     - Not yet. window and upper blocks and the eop testbench, Release 2 (plan:case:k_ended_eop).
+     - In part. The eop stimulus of the system testbench holds a K-ended EOP, and its disabled undershoots are printed (doc/bench.md). The window and upper blocks come in Release 2 (plan:case:k_ended_eop).
    * - 3
      - trim[5:0] is an input, and nothing in the guard times its RC against clk or reports it, so a real part has no way to find its code. The rcwin testbench finds the code from a fixed fire pulse and an internal leg current, neither of which a user can reach, so rc_window passes while silicon runs at 0.74 to 1.35 of the nominal RC. The hold can then shrink to about 15 ns, ahead of the 18 ns overshoot peak, and the bias current trimmed by the same code is off too.
      - high

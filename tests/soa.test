@@ -1,0 +1,486 @@
+# HELPERS
+set soaCases tests/cases/soa
+set soaBuild [file join $root build test soa]
+file delete -force $soaBuild
+file mkdir $soaBuild
+
+# Runs the checker with the given changes to its environment and returns
+# its exit code, its figures as a dictionary of value lists, and its log.
+proc soaCheck {environment args} {
+    global soaBuild
+    set logFile [file join $soaBuild check.log]
+    set code 0
+    if {[catch {exec env {*}$environment tclsh tools/soa.tcl {*}$args >& $logFile} message options]} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] eq "CHILDSTATUS"} {
+            set code [lindex $status 2]
+        } else {
+            set code -1
+        }
+    }
+    set channel [open $logFile]
+    set log [read $channel]
+    close $channel
+    set figures [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> figure value]} {
+            dict lappend figures $figure $value
+        }
+    }
+    return [list $code $figures $log]
+}
+
+# A run that must not depend on the caller's sign-off folder
+proc soaRun {args} {
+    soaCheck {-u SIGNOFF_DIR} {*}$args
+}
+
+proc soaValue {figures name} {
+    if {![dict exists $figures $name]} {
+        return missing
+    }
+    return [dict get $figures $name]
+}
+
+proc soaFigureCount {figures} {
+    set count 0
+    dict for {name values} $figures {
+        incr count [llength $values]
+    }
+    return $count
+}
+
+# A failed run: non-zero exit, no figure and an error line matching pattern
+proc soaFailure {result pattern} {
+    lassign $result code figures log
+    list [expr {$code != 0}] [soaFigureCount $figures] [regexp -line "^error: .*$pattern" $log]
+}
+
+# Writes a binary raw file. Each plot is a title, a plot name, the vector
+# names (time first for a transient) and the points as lists of values.
+# A declared point count other than the real one makes a garbled file.
+proc soaBinaryRaw {path plots} {
+    set channel [open $path wb]
+    foreach plot $plots {
+        lassign $plot title plotname names points declared
+        if {$declared eq {}} {
+            set declared [llength $points]
+        }
+        set header "Title: $title\nPlotname: $plotname\nFlags: real\n"
+        append header "No. Variables: [llength $names]\nNo. Points: $declared\nVariables:\n"
+        set index 0
+        foreach name $names {
+            if {$name eq "time"} {
+                append header "\t$index\ttime\ttime\n"
+            } else {
+                append header "\t$index\tv($name)\tvoltage\n"
+            }
+            incr index
+        }
+        append header "Binary:\n"
+        puts -nonewline $channel $header
+        puts -nonewline $channel [binary format q* [concat {*}$points]]
+    }
+    close $channel
+}
+
+# CORE LIMIT
+test soa-core-vds-over {a core nfet with Vds of 1.99 V held 0.3 ns counts} -body {
+    lassign [soaRun -netlist $soaCases/core.sp $soaCases/core_n_vds_over.raw] code figures log
+    list $code [soaValue $figures soa_violations] [regexp -line {^soa: violation xn vds } $log]
+} -result {0 1 1}
+
+test soa-core-vds-inside {a core nfet with Vds of 1.97 V held 0.3 ns does not count} -body {
+    lassign [soaRun -netlist $soaCases/core.sp $soaCases/core_n_vds_inside.raw] code figures log
+    list $code [soaValue $figures soa_violations]
+} -result {0 0}
+
+test soa-core-vgs-over {a core pfet with Vgs of -1.99 V held 0.3 ns counts} -body {
+    lassign [soaRun -netlist $soaCases/core.sp $soaCases/core_p_vgs_over.raw] code figures log
+    list $code [soaValue $figures soa_violations] [regexp -line {^soa: violation xp vgs } $log]
+} -result {0 1 1}
+
+test soa-core-vgs-inside {a core pfet with Vgs of -1.97 V held 0.3 ns does not count} -body {
+    lassign [soaRun -netlist $soaCases/core.sp $soaCases/core_p_vgs_inside.raw] code figures log
+    list $code [soaValue $figures soa_violations]
+} -result {0 0}
+
+test soa-cell-over {a transistor of sky130_fd_sc_hd__inv_1, read from the PDK, counts at 1.99 V} -body {
+    lassign [soaRun -netlist $soaCases/cell.sp -pads padp $soaCases/cell_over.raw] code figures log
+    list $code [soaValue $figures soa_violations] [regexp -line {^soa: violation xinv\.x0 vds } $log]
+} -result {0 1 1}
+
+test soa-cell-inside {the same inverter transistor at 1.97 V does not count} -body {
+    lassign [soaRun -netlist $soaCases/cell.sp -pads padp $soaCases/cell_inside.raw] code figures log
+    list $code [soaValue $figures soa_violations]
+} -result {0 0}
+
+# THICK GATE AND DRAIN LIMITS
+test soa-thick-vgs-over {a thick nfet with Vgs of 5.51 V counts} -body {
+    lassign [soaRun -netlist $soaCases/thick.sp $soaCases/thick_n_vgs_over.raw] code figures log
+    list $code [soaValue $figures soa_violations] [regexp -line {^soa: violation xn vgs } $log]
+} -result {0 1 1}
+
+test soa-thick-vgs-inside {a thick nfet with Vgs of 5.49 V does not count} -body {
+    lassign [soaRun -netlist $soaCases/thick.sp $soaCases/thick_n_vgs_inside.raw] code figures log
+    list $code [soaValue $figures soa_violations]
+} -result {0 0}
+
+test soa-thick-vgd-over {a thick pfet with Vgd of -5.51 V counts} -body {
+    lassign [soaRun -netlist $soaCases/thick.sp $soaCases/thick_p_vgd_over.raw] code figures log
+    list $code [soaValue $figures soa_violations] [regexp -line {^soa: violation xp vgd } $log]
+} -result {0 1 1}
+
+test soa-thick-vgd-inside {a thick pfet with Vgd of -5.49 V does not count} -body {
+    lassign [soaRun -netlist $soaCases/thick.sp $soaCases/thick_p_vgd_inside.raw] code figures log
+    list $code [soaValue $figures soa_violations]
+} -result {0 0}
+
+test soa-thick-vds-over {a thick nfet with Vds of 10.51 V counts} -body {
+    lassign [soaRun -netlist $soaCases/thick.sp $soaCases/thick_n_vds_over.raw] code figures log
+    list $code [soaValue $figures soa_violations] [regexp -line {^soa: violation xn vds } $log]
+} -result {0 1 1}
+
+test soa-thick-vds-inside {a thick nfet with Vds of 10.49 V does not count} -body {
+    lassign [soaRun -netlist $soaCases/thick.sp $soaCases/thick_n_vds_inside.raw] code figures log
+    list $code [soaValue $figures soa_violations]
+} -result {0 0}
+
+test soa-thick-vds-6v {a thick nfet with Vds of 6 V and its gate midway is legal} -body {
+    lassign [soaRun -netlist $soaCases/thick.sp $soaCases/thick_n_vds_6v.raw] code figures log
+    list $code [soaValue $figures soa_violations]
+} -result {0 0}
+
+# DURATION
+test soa-duration-long {2.5 V on a core device for 0.25 ns counts} -body {
+    lassign [soaRun -netlist $soaCases/core.sp $soaCases/duration_025.raw] code figures log
+    list $code [soaValue $figures soa_violations] \
+        [regexp -line {^soa: violation xn vds peak 2\.50 V for 0\.25 ns} $log]
+} -result {0 1 1}
+
+test soa-duration-short {2.5 V on a core device for 0.15 ns does not count} -body {
+    lassign [soaRun -netlist $soaCases/core.sp $soaCases/duration_015.raw] code figures log
+    list $code [soaValue $figures soa_violations]
+} -result {0 0}
+
+test soa-duration-spike {a single point at 3 V between points 10 ps away does not count} -body {
+    lassign [soaRun -netlist $soaCases/core.sp $soaCases/spike.raw] code figures log
+    list $code [soaValue $figures soa_violations]
+} -result {0 0}
+
+test soa-duration-split {two stays of 0.15 ns with a dip between do not add up} -body {
+    lassign [soaRun -netlist $soaCases/core.sp $soaCases/duration_split.raw] code figures log
+    list $code [soaValue $figures soa_violations]
+} -result {0 0}
+
+test soa-duration-slow-edges {crossings are interpolated, so 0.3 ns beyond the limit counts with only 0.1 ns between samples} -body {
+    lassign [soaRun -netlist $soaCases/core.sp $soaCases/slow_edges.raw] code figures log
+    list $code [soaValue $figures soa_violations] \
+        [regexp -line {^soa: violation xn vds peak 3\.00 V for 0\.30 ns} $log]
+} -result {0 1 1}
+
+test soa-duration-flat-top {a top 0.05 ns beyond the limit between long edges does not count} -body {
+    lassign [soaRun -netlist $soaCases/core.sp $soaCases/flat_top.raw] code figures log
+    list $code [soaValue $figures soa_violations]
+} -result {0 0}
+
+# WORST PICKS
+test soa-forward-devices-first {the larger of two devices on a pad wins when it comes first} -body {
+    lassign [soaRun -netlist $soaCases/forward_devices.sp -pads padp $soaCases/forward_devices_ab.raw] code figures log
+    list $code [soaValue $figures soa_forward_mv] [regexp -line {^soa: .* at xa drain } $log]
+} -result {0 500.0 1}
+
+test soa-forward-devices-second {the larger of two devices on a pad wins when it comes second} -body {
+    lassign [soaRun -netlist $soaCases/forward_devices.sp -pads padp $soaCases/forward_devices_ba.raw] code figures log
+    list $code [soaValue $figures soa_forward_mv] [regexp -line {^soa: .* at xb drain } $log]
+} -result {0 500.0 1}
+
+test soa-forward-pairs-first {the larger of the drain and source junctions wins, drain larger} -body {
+    lassign [soaRun -netlist $soaCases/forward_pairs.sp $soaCases/padp_deeper.raw] code figures log
+    list $code [soaValue $figures soa_forward_mv] [regexp -line {^soa: .* at xc drain } $log]
+} -result {0 500.0 1}
+
+test soa-forward-pairs-second {the larger of the drain and source junctions wins, source larger} -body {
+    lassign [soaRun -netlist $soaCases/forward_pairs.sp $soaCases/padn_deeper.raw] code figures log
+    list $code [soaValue $figures soa_forward_mv] [regexp -line {^soa: .* at xc source } $log]
+} -result {0 500.0 1}
+
+test soa-forward-pads-first {the deeper of two pads wins when it is the first pad} -body {
+    lassign [soaRun -netlist $soaCases/forward_pads.sp $soaCases/padp_deeper.raw] code figures log
+    list $code [soaValue $figures soa_forward_mv] [regexp -line {^soa: .* at xp drain } $log]
+} -result {0 500.0 1}
+
+test soa-forward-pads-second {the deeper of two pads wins when it is the second pad} -body {
+    lassign [soaRun -netlist $soaCases/forward_pads.sp $soaCases/padn_deeper.raw] code figures log
+    list $code [soaValue $figures soa_forward_mv] [regexp -line {^soa: .* at xn drain } $log]
+} -result {0 500.0 1}
+
+test soa-forward-runs-first {the larger of two runs wins when its raw file comes first} -body {
+    lassign [soaRun -netlist $soaCases/forward_devices.sp -pads padp \
+        $soaCases/forward_devices_ab.raw $soaCases/forward_low.raw] code figures log
+    list $code [soaValue $figures soa_forward_mv] [regexp -line {^soa: .* in forward_devices_ab\.raw$} $log]
+} -result {0 500.0 1}
+
+test soa-forward-runs-second {the larger of two runs wins when its raw file comes second} -body {
+    lassign [soaRun -netlist $soaCases/forward_devices.sp -pads padp \
+        $soaCases/forward_low.raw $soaCases/forward_devices_ab.raw] code figures log
+    list $code [soaValue $figures soa_forward_mv] [regexp -line {^soa: .* in forward_devices_ab\.raw$} $log]
+} -result {0 500.0 1}
+
+test soa-forward-pmos {a PMOS junction is forward biased with its diffusion above its body} -body {
+    lassign [soaRun -netlist $soaCases/forward_pmos.sp -pads padp $soaCases/pmos_forward.raw] code figures log
+    list $code [soaValue $figures soa_forward_mv]
+} -result {0 500.0}
+
+test soa-forward-negative {with no junction ever forward biased the figure is negative} -body {
+    lassign [soaRun -netlist $soaCases/forward_pmos.sp -pads padp $soaCases/pmos_reverse.raw] code figures log
+    list $code [soaValue $figures soa_forward_mv]
+} -result {0 -3300.0}
+
+test soa-count-runs {a pair that violates in two runs counts once, in either order} -body {
+    set counts {}
+    foreach raws {count_1.raw count_2.raw {count_1.raw count_2.raw} {count_2.raw count_1.raw}} {
+        lassign [soaRun -netlist $soaCases/count.sp {*}[lmap raw $raws {file join $soaCases $raw}]] code figures log
+        lappend counts $code [soaValue $figures soa_violations]
+    }
+    set counts
+} -result {0 2 0 2 0 3 0 3}
+
+test soa-peak-runs {a violation reports its larger peak of two runs, in either order} -body {
+    set peaks {}
+    foreach raws {{count_1.raw count_2.raw} {count_2.raw count_1.raw}} {
+        lassign [soaRun -netlist $soaCases/count.sp {*}[lmap raw $raws {file join $soaCases $raw}]] code figures log
+        lappend peaks [regexp -line {^soa: violation xa vds peak 3\.00 V .* in count_2\.raw$} $log]
+    }
+    set peaks
+} -result {1 1}
+
+# HIERARCHY
+test soa-nested {a device two subcircuits down is judged on nodes named as ngspice names them} -body {
+    lassign [soaRun -netlist $soaCases/nested.sp $soaCases/nested.raw] code figures log
+    list $code [soaValue $figures soa_violations] [regexp -line {^soa: violation xdut\.xleg\.xm1 vds peak 2\.10 V} $log]
+} -result {0 1 1}
+
+test soa-forward-pad-only {an inner source pulled 0.6 V below its body is no pad junction, so the pads at 0 V set the figure} -body {
+    lassign [soaRun -netlist $soaCases/nested.sp $soaCases/nested.raw] code figures log
+    list $code [soaValue $figures soa_forward_mv] [regexp -line {^soa: largest .* source } $log]
+} -result {0 0.0 0}
+
+test soa-pieces {a PORT__1 piece of a pad port faces the pad, a piece of another port does not} -body {
+    lassign [soaRun -netlist $soaCases/pieces.sp $soaCases/pieces.raw] code figures log
+    list $code [soaValue $figures soa_forward_mv] [regexp -line {^soa: .* at xdut\.xm1 drain \(xdut\.pad_p__1\)} $log]
+} -result {0 400.0 1}
+
+test soa-netlist-syntax {continuations, comments, parameters, upper case, .control and .end are read as ngspice reads them} -body {
+    lassign [soaRun -netlist $soaCases/syntax.sp $soaCases/syntax.raw] code figures log
+    list $code [soaValue $figures soa_violations] \
+        [regexp -line {^soa: violation xdut\.xm1 vds } $log] [regexp -line {^soa: violation mn vds } $log]
+} -result {0 2 1 1}
+
+# RAW FORMATS
+test soa-ascii-plots {every transient plot of an ASCII file is judged, an operating point is passed over} -body {
+    lassign [soaRun -netlist $soaCases/core.sp $soaCases/plots.raw] code figures log
+    list $code [soaValue $figures soa_violations] [regexp -line {^soa: read 2 transient plots } $log]
+} -result {0 1 1}
+
+set coreNames {time padp gn padn gp vp}
+set coreQuiet {1.8 1.8 1.8}
+set corePoints {}
+set coreStress {}
+foreach time {0 1e-9 1.01e-9 1.31e-9 1.32e-9 2e-9} padp {0 0 1.99 1.99 0 0} {
+    lappend corePoints [list $time 0 1.0 {*}$coreQuiet]
+    lappend coreStress [list $time $padp 1.0 {*}$coreQuiet]
+}
+soaBinaryRaw [file join $soaBuild binary_plots.raw] [list \
+    [list {operating point} {Operating Point} [lrange $coreNames 1 end] [list [list 0 1.0 {*}$coreQuiet]]] \
+    [list {quiet transient} {Transient Analysis} $coreNames $corePoints] \
+    [list {transient with a stress} {Transient Analysis} $coreNames $coreStress]]
+soaBinaryRaw [file join $soaBuild binary_short.raw] [list \
+    [list {one point fewer than the header says} {Transient Analysis} $coreNames [lrange $coreStress 0 end-1] 6]]
+soaBinaryRaw [file join $soaBuild binary_long.raw] [list \
+    [list {one point more than the header says} {Transient Analysis} $coreNames $coreStress 5]]
+
+test soa-binary-plots {every transient plot of a binary file is judged} -body {
+    lassign [soaRun -netlist $soaCases/core.sp [file join $soaBuild binary_plots.raw]] code figures log
+    list $code [soaValue $figures soa_violations] [regexp -line {^soa: violation xn vds peak 1\.99 V for 0\.30 ns} $log]
+} -result {0 1 1}
+
+test soa-output-lines {only the two figures match name = number, every other line starts soa:} -body {
+    lassign [soaRun -netlist $soaCases/count.sp $soaCases/count_1.raw $soaCases/count_2.raw] code figures log
+    set other 0
+    set names {}
+    foreach line [split [string trimright $log \n] \n] {
+        if {[regexp {^(\w+) = [-+0-9.eE]+$} $line -> name]} {
+            lappend names $name
+        } elseif {![string match "soa: *" $line] || [regexp {\s=\s*[-+.0-9]} $line]} {
+            incr other
+        }
+    }
+    list $code $names $other
+} -result {0 {soa_violations soa_forward_mv} 0}
+
+# NGSPICE RUN
+# A deck laid out as signoff lays out a run: run.sp includes cells.spice by
+# a relative path and the models by absolute paths, and writes a binary raw.
+set ngspiceFolder [file join $soaBuild ngspice]
+file mkdir $ngspiceFolder
+file copy -force [file join $root $soaCases ngspice_cells.spice] [file join $ngspiceFolder cells.spice]
+set channel [open [file join $ngspiceFolder .spiceinit] w]
+puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+close $channel
+set modelFolder [file join $env(PDK_ROOT) $env(PDK) libs.tech combined continuous]
+set deck [list "soa checker run" \
+    ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+foreach model {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet} {
+    lappend deck ".include [file join $modelFolder $model.spice]"
+}
+lappend deck ".include cells.spice" \
+    "vp padp 0 pwl(0 0 1n 0 1.1n 6 2n 6 2.1n -0.5 3n -0.5 3.1n 0 4n 0)" \
+    "vn padn 0 pwl(0 0 1n 0 1.1n 1.9 2n 1.9 2.1n 0 4n 0)" \
+    "vg gate 0 0" \
+    "xdut padp padn gate guard" \
+    ".control" "tran 10p 4n" "write soa_tran.raw" ".endc" ".end"
+set channel [open [file join $ngspiceFolder run.sp] w]
+puts $channel [join $deck \n]
+close $channel
+set here [pwd]
+cd $ngspiceFolder
+set ngspiceCode [catch {exec ngspice -b run.sp >& ngspice.log}]
+cd $here
+
+test soa-ngspice-run {a binary raw from ngspice, found from SIGNOFF_DIR, gives the expected figures} -body {
+    lassign [soaCheck [list SIGNOFF_DIR=$ngspiceFolder]] code figures log
+    list $ngspiceCode $code [soaValue $figures soa_violations] [soaValue $figures soa_forward_mv] \
+        [regexp -line {^soa: violation xdut\.xm1 vgd peak 6\.00 V} $log]
+} -result {0 0 1 500.0 1}
+
+# RUNS THAT MUST FAIL
+test soa-missing-netlist {a netlist that is not there ends the run with no figure} -body {
+    soaFailure [soaRun -netlist $soaCases/absent.sp $soaCases/core_n_vds_over.raw] {netlist}
+} -result {1 0 1}
+
+test soa-missing-raw {a raw file that is not there ends the run with no figure} -body {
+    soaFailure [soaRun -netlist $soaCases/core.sp $soaCases/absent.raw] {absent\.raw}
+} -result {1 0 1}
+
+test soa-empty-glob {a sign-off folder with no soa*.raw file ends the run with no figure} -body {
+    set folder [file join $soaBuild empty]
+    file mkdir $folder
+    file copy -force $soaCases/core.sp [file join $folder run.sp]
+    soaFailure [soaCheck [list SIGNOFF_DIR=$folder]] {soa\*\.raw}
+} -result {1 0 1}
+
+test soa-no-signoff-dir {no files given and no SIGNOFF_DIR ends the run with no figure} -body {
+    soaFailure [soaRun] {SIGNOFF_DIR}
+} -result {1 0 1}
+
+test soa-garbled-cut {ASCII values cut off in the middle of a point end the run} -body {
+    soaFailure [soaRun -netlist $soaCases/core.sp $soaCases/garbled_cut.raw] {garbled_cut\.raw}
+} -result {1 0 1}
+
+test soa-garbled-points {ASCII values with one point more than the header says end the run} -body {
+    soaFailure [soaRun -netlist $soaCases/core.sp $soaCases/garbled_points.raw] {garbled_points\.raw}
+} -result {1 0 1}
+
+test soa-garbled-value {an ASCII value of nan ends the run} -body {
+    soaFailure [soaRun -netlist $soaCases/core.sp $soaCases/garbled_value.raw] {not a number}
+} -result {1 0 1}
+
+test soa-garbled-number {a malformed ASCII number ends the run} -body {
+    soaFailure [soaRun -netlist $soaCases/core.sp $soaCases/garbled_number.raw] {not a number}
+} -result {1 0 1}
+
+test soa-binary-short {binary data with one point fewer than the header says ends the run} -body {
+    soaFailure [soaRun -netlist $soaCases/core.sp [file join $soaBuild binary_short.raw]] {cut short}
+} -result {1 0 1}
+
+test soa-binary-long {binary data with one point more than the header says ends the run} -body {
+    soaFailure [soaRun -netlist $soaCases/core.sp [file join $soaBuild binary_long.raw]] {garbled}
+} -result {1 0 1}
+
+test soa-binary-cut {an ngspice binary raw with its last bytes cut off ends the run} -body {
+    set channel [open [file join $ngspiceFolder soa_tran.raw] rb]
+    set data [read $channel]
+    close $channel
+    set cut [file join $soaBuild soa_cut.raw]
+    set channel [open $cut wb]
+    puts -nonewline $channel [string range $data 0 end-100]
+    close $channel
+    soaFailure [soaRun -netlist [file join $ngspiceFolder run.sp] $cut] {cut short}
+} -result {1 0 1}
+
+test soa-complex {a complex-valued raw file ends the run} -body {
+    soaFailure [soaRun -netlist $soaCases/core.sp $soaCases/complex.raw] {complex}
+} -result {1 0 1}
+
+test soa-no-time {a raw file with no transient plot ends the run} -body {
+    soaFailure [soaRun -netlist $soaCases/core.sp $soaCases/op_only.raw] {no time vector}
+} -result {1 0 1}
+
+test soa-missing-node {a node of a judged device missing from the raw file ends the run} -body {
+    soaFailure [soaRun -netlist $soaCases/nested.sp $soaCases/nested_missing.raw] {xdut\.xleg\.mid}
+} -result {1 0 1}
+
+test soa-undefined-subckt {an instance of a subcircuit defined nowhere ends the run} -body {
+    soaFailure [soaRun -netlist $soaCases/undefined.sp $soaCases/core_n_vds_over.raw] {guard_missing}
+} -result {1 0 1}
+
+test soa-unknown-model {a kit transistor with no limit in the table ends the run} -body {
+    soaFailure [soaRun -netlist $soaCases/unknown_model.sp $soaCases/core_n_vds_over.raw] \
+        {no SOA limit for sky130_fd_pr__nfet_05v0_nvt}
+} -result {1 0 1}
+
+test soa-unknown-mos {an M element with a model of its own ends the run} -body {
+    soaFailure [soaRun -netlist $soaCases/unknown_mos.sp $soaCases/core_n_vds_over.raw] {no SOA limit for model nch}
+} -result {1 0 1}
+
+test soa-unparsed-line {an element letter the checker does not read ends the run} -body {
+    soaFailure [soaRun -netlist $soaCases/unparsed.sp $soaCases/core_n_vds_over.raw] {z1 padp}
+} -result {1 0 1}
+
+test soa-pad-untouched {a pad name that no device touches ends the run} -body {
+    soaFailure [soaRun -netlist $soaCases/core.sp -pads "padp nowhere" $soaCases/core_n_vds_over.raw] {pad nowhere}
+} -result {1 0 1}
+
+test soa-pad-gate-only {a pad that reaches only a gate faces no junction and ends the run} -body {
+    soaFailure [soaRun -netlist $soaCases/core.sp -pads "padp gn" $soaCases/core_n_vds_over.raw] {pad gn}
+} -result {1 0 1}
+
+test soa-no-kit {a standard cell with no PDK to read it from ends the run} -body {
+    soaFailure [soaCheck {-u SIGNOFF_DIR PDK=nokit} -netlist $soaCases/cell.sp -pads padp $soaCases/cell_over.raw] \
+        {standard cell library}
+} -result {1 0 1}
+
+# SIZE
+# 150 node vectors by 20,000 points, with n0 at 2.5 V for 0.5 ns. The first
+# device sees it on Vds and the last one on Vgs.
+set largeFolder [file join $soaBuild large]
+file mkdir $largeFolder
+set nodeCount 150
+set netlist {{many devices on many nodes}}
+for {set index 0} {$index < $nodeCount} {incr index} {
+    lappend netlist "xm$index n$index n[expr {($index + 1) % $nodeCount}] 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15"
+}
+set channel [open [file join $largeFolder run.sp] w]
+puts $channel [join $netlist \n]
+close $channel
+set channel [open [file join $largeFolder soa_large.raw] wb]
+set header "Title: large\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: [expr {$nodeCount + 1}]\n"
+append header "No. Points: 20000\nVariables:\n\t0\ttime\ttime\n"
+for {set index 0} {$index < $nodeCount} {incr index} {
+    append header "\t[expr {$index + 1}]\tv(n$index)\tvoltage\n"
+}
+puts -nonewline $channel "${header}Binary:\n"
+set quiet [lrepeat [expr {$nodeCount - 1}] 0.9]
+for {set point 0} {$point < 20000} {incr point} {
+    set n0 [expr {$point >= 10000 && $point < 10050 ? 2.5 : 0.9}]
+    puts -nonewline $channel [binary format q* [list [expr {$point * 1e-11}] $n0 {*}$quiet]]
+}
+close $channel
+
+test soa-large {150 vectors by 20,000 points are judged within 20 s} -body {
+    set start [clock milliseconds]
+    lassign [soaRun -netlist [file join $largeFolder run.sp] -pads n0 [file join $largeFolder soa_large.raw]] code figures log
+    list $code [soaValue $figures soa_violations] [expr {[clock milliseconds] - $start < 20000}] \
+        [regexp -line {^soa: violation xm0 vds } $log] [regexp -line "^soa: violation xm[expr {$nodeCount - 1}] vgs " $log]
+} -result {0 2 1 1 1}

@@ -1,0 +1,584 @@
+# HELPERS
+set systemBuild [file join $root build test system]
+set systemCases [file join $root tests cases system]
+set systemModels [file join $env(PDK_ROOT) $env(PDK) libs.tech combined continuous]
+file delete -force $systemBuild
+file mkdir $systemBuild
+
+proc systemText {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# A built system deck with its stimulus, fill and control files written in,
+# as signoff writes them. They cannot stay included, because in hsa mode a
+# blank followed by $ starts a comment in an included file. The options set
+# rtx and trise, swap the stimulus file, and edit (regsub pairs) or drop
+# lines outside .control.
+proc systemDeck {bench args} {
+    global root systemModels
+    set options [dict merge {-rtx 45 -trise 4n -stimulus {} -edits {} -drop {}} $args]
+    set lines [split [systemText [file join $root build bench system_$bench.spice]] \n]
+
+    set deck [list [lindex $lines 0]]
+    if {[string match *_standin $bench]} {
+        lappend deck ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
+        foreach model {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet} {
+            lappend deck ".include [file join $systemModels $model.spice]"
+        }
+    }
+    lappend deck ".param vdd=1.8 vddio=3.3 rtx=[dict get $options -rtx] trise=[dict get $options -trise]"
+
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include (\S+)$} $line -> path]} {
+            if {[string match *.stim $path] && [dict get $options -stimulus] ne {}} {
+                set path [dict get $options -stimulus]
+            }
+            lappend body {*}[split [string trimright [systemText [file join $root $path]] \n] \n]
+        } else {
+            lappend body $line
+        }
+    }
+
+    set inControl 0
+    foreach line $body {
+        if {[regexp -nocase {^\.control} $line]} {
+            set inControl 1
+        }
+        if {!$inControl} {
+            set drop [dict get $options -drop]
+            if {$drop ne {} && [regexp $drop $line]} {
+                continue
+            }
+            foreach {pattern replacement} [dict get $options -edits] {
+                regsub -all $pattern $line $replacement line
+            }
+        }
+        if {[regexp -nocase {^\.endc} $line]} {
+            set inControl 0
+        }
+        lappend deck $line
+    }
+    return [join $deck \n]
+}
+
+# Runs one deck as run.sp in its own folder and returns its exit code, its
+# figures as a dictionary of value lists, and its log.
+proc systemRun {name deck} {
+    global systemBuild
+    set folder [file join $systemBuild $name]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $channel
+    set channel [open [file join $folder run.sp] w]
+    puts $channel $deck
+    close $channel
+
+    set here [pwd]
+    cd $folder
+    set code [systemExec ngspice -b run.sp >& run.log]
+    cd $here
+    set log [systemText [file join $folder run.log]]
+    return [list $code [systemFigures $log] $log]
+}
+
+proc systemExec {args} {
+    if {[catch {exec {*}$args} message options]} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] eq "CHILDSTATUS"} {
+            return [lindex $status 2]
+        }
+        return -1
+    }
+    return 0
+}
+
+proc systemFigures {log} {
+    set figures [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> figure value]} {
+            dict lappend figures $figure $value
+        }
+    }
+    return $figures
+}
+
+# Runs shared by several cases are made once, on first use.
+proc systemShared {name bench args} {
+    global systemShared
+    if {![info exists systemShared($name)]} {
+        set systemShared($name) [systemRun $name [systemDeck $bench {*}$args]]
+    }
+    return $systemShared($name)
+}
+
+proc systemValue {figures name} {
+    if {![dict exists $figures $name]} {
+        return missing
+    }
+    return [dict get $figures $name]
+}
+
+proc systemCount {figures} {
+    set count 0
+    dict for {name values} $figures {
+        incr count [llength $values]
+    }
+    return $count
+}
+
+proc systemClose {value target fraction} {
+    expr {[string is double -strict $value]
+        && abs($value - $target) <= $fraction * abs($target)}
+}
+
+# A run that must stop: non-zero exit, no figure and an error line
+proc systemStopped {result pattern} {
+    lassign $result code figures log
+    list [expr {$code != 0}] [systemCount $figures] [regexp -line "^error: .*$pattern" $log]
+}
+
+# BENCH VALUES
+proc systemNumber {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[fpnumkg])?$} $text -> number suffix]
+            || ![string is double -strict $number]} {
+        error "cannot read the value $text"
+    }
+    if {$suffix eq {}} {
+        return $number
+    }
+    return [expr {$number * [dict get $scale [string tolower $suffix]]}]
+}
+
+# Element values of the channel and receiver, read from a deck
+proc systemElements {deck} {
+    set patterns {
+        choke {^lchoke_p \S+ \S+ (\S+)}
+        coupling {^kchoke \S+ \S+ (\S+)}
+        receiver {^crxp \S+ \S+ (\S+)}
+    }
+    set elements [dict create]
+    foreach {name pattern} $patterns {
+        if {![regexp -line $pattern $deck -> value]} {
+            error "no $name in the deck"
+        }
+        dict set elements $name [systemNumber $value]
+    }
+    if {![regexp -line {^\.model long_trace ltra .*\ml=\{(\S+) \* (\S+)\} c=\{(\S+) / (\S+)\} len=1$} \
+            $deck -> lImpedance lDelay cDelay cImpedance]} {
+        error "no long_trace model in the deck"
+    }
+    set inductance [expr {[systemNumber $lImpedance] * [systemNumber $lDelay]}]
+    set capacitance [expr {[systemNumber $cDelay] / [systemNumber $cImpedance]}]
+    dict set elements impedance [expr {sqrt($inductance / $capacitance)}]
+    dict set elements delay [expr {sqrt($inductance * $capacitance)}]
+    return $elements
+}
+
+# Time and value pairs of one PWL source, ramps evaluated at the given trise
+proc systemPwl {text source trise} {
+    regsub -all {\n\+} $text { } text
+    if {![regexp -line "^$source \\S+ \\S+ pwl\\((.*)\\)\\s*$" $text -> points]} {
+        error "no PWL source $source"
+    }
+    set pairs {}
+    foreach {time value} $points {
+        set time [string map [list trise $trise] $time]
+        lappend pairs [expr $time] $value
+    }
+    return $pairs
+}
+
+# Ramps of a PWL source as start, duration, from and to
+proc systemRamps {pairs} {
+    set ramps {}
+    foreach {time value} [lrange $pairs 2 end] {previousTime previousValue} [lrange $pairs 0 end-2] {
+        if {$value != $previousValue} {
+            lappend ramps [list $previousTime [expr {$time - $previousTime}] $previousValue $value]
+        }
+    }
+    return $ramps
+}
+
+# RING PERIOD
+# The common-mode ring: each line's share of the choke, L (1 + K), against
+# the far trace and the receiver, damped by the TX resistance.
+proc systemRingPeriod {elements resistance} {
+    set inductance [expr {[dict get $elements choke] * (1 + [dict get $elements coupling])}]
+    set capacitance [expr {[dict get $elements delay] / [dict get $elements impedance]
+        + [dict get $elements receiver]}]
+    set omega [expr {1 / sqrt($inductance * $capacitance)}]
+    set zeta [expr {$resistance / 2 * sqrt($capacitance / $inductance)}]
+    return [expr {2 * acos(-1) / ($omega * sqrt(1 - $zeta ** 2)) * 1e9}]
+}
+
+foreach rtx {42.75 45 47.25} {
+    test system-ring-$rtx "ring period at rtx $rtx against the common-mode RLC" -body {
+        set deck [systemDeck eop_none -rtx $rtx]
+        lassign [systemShared none_$rtx eop_none -rtx $rtx] code figures
+        set hand [systemRingPeriod [systemElements $deck] $rtx]
+        list $code [systemClose [systemValue $figures ring_ns] $hand 0.1]
+    } -result {0 1}
+}
+
+# FIRST PADN STEP
+# The TX launches a wave on padp that splits into even and odd halves. The
+# odd half passes the choke and doubles at the pad capacitance (a = Z0 Crx).
+# The even half also crosses L (1 + K) between two Z0 lines (b = L (1 + K) /
+# 2 Z0). padn is the even half less the odd one, averaged over the ramp.
+# The model holds until the first even-mode reflection comes back from the
+# choke, 2 TD = 4.2 ns after the wave reaches the pad. With 4 ns edges the
+# dip falls at about that time, so the check is made at 4 ns only.
+proc systemPadnDip {elements resistance level ramp} {
+    set impedance [dict get $elements impedance]
+    set launched [expr {$level * $impedance / ($impedance + $resistance)}]
+    set a [expr {$impedance * [dict get $elements receiver]}]
+    set b [expr {[dict get $elements choke] * (1 + [dict get $elements coupling]) / (2 * $impedance)}]
+    set lowest 0.0
+    for {set step 1} {$step <= 10000} {incr step} {
+        set t [expr {$step * 1e-12}]
+        set m [expr {min($t, $ramp)}]
+        set padn [expr {$launched * $b / ($b - $a) / $ramp
+            * ($a * (exp(-($t - $m) / $a) - exp(-$t / $a)) - $b * (exp(-($t - $m) / $b) - exp(-$t / $b)))}]
+        set lowest [expr {min($lowest, $padn)}]
+    }
+    return $lowest
+}
+
+test system-padn-step {first padn dip of the SE0-to-J edge against the even and odd halves} -body {
+    set deck [systemDeck eop_none]
+    lassign [systemShared none_45 eop_none -rtx 45] code figures
+    set level [tcl::mathfunc::max {*}[lmap {time value} [systemPwl $deck vtxp 4e-9] {set value}]]
+    set hand [systemPadnDip [systemElements $deck] 45 $level 4e-9]
+    set result [list $code [expr {$hand < 0}]]
+    foreach value [systemValue $figures us_se0j_n_v] {
+        lappend result [expr {$value < 0}] [systemClose $value $hand 0.1]
+    }
+    lappend result [systemClose [systemValue $figures us_jse0_n_v] $hand 0.1]
+} -result {0 1 1 1 1 1 0}
+
+# OVERSHOOT, SECOND SIMULATIONS
+# ngspice's lossless T element stalls in this bench below a 30 ps step,
+# so the T-line run takes a 50 ps step.
+proc systemExcess {result} {
+    lassign $result code figures
+    set value [systemValue $figures os_v]
+    if {$code != 0 || ![string is double -strict $value]} {
+        return missing
+    }
+    return [expr {$value - 3.3}]
+}
+
+test system-overshoot-step {overshoot excess with a 5 ps maximum step} -body {
+    set reference [systemExcess [systemShared none_45 eop_none -rtx 45]]
+    set deck [systemDeck eop_none -edits {{^(\.tran \S+ \S+ \S+) 20p$} {\1 5p}}]
+    set fine [systemExcess [systemRun overshoot_step $deck]]
+    list [regexp -all -line {^\.tran \S+ \S+ \S+ 5p$} $deck] [string is double -strict $reference] \
+        [systemClose $fine $reference 0.02]
+} -result {1 1 1}
+
+test system-overshoot-tline {overshoot excess with T elements in place of LTRA} -body {
+    set reference [systemExcess [systemShared none_45 eop_none -rtx 45]]
+    set edits {
+        {^(\.tran \S+ \S+ \S+) 20p$} {\1 50p}
+        {^o(\w+ \S+ \S+ \S+ \S+) short_trace$} {t\1 z0=45 td=0.15n}
+        {^o(\w+ \S+ \S+ \S+ \S+) long_trace$} {t\1 z0=45 td=2.1n}
+    }
+    set deck [systemDeck eop_none -edits $edits]
+    set form [list [regexp -all -line {^\.tran \S+ \S+ \S+ 50p$} $deck] \
+        [regexp -all -line {^t\w+ .* z0=45 td=} $deck] [regexp -all -line {^o\w+ } $deck]]
+
+    # A deck still at a 20 ps step would stall, so it is not run.
+    if {$form ne {1 4 0}} {
+        return $form
+    }
+    set tline [systemExcess [systemRun overshoot_tline $deck]]
+    list {*}$form [string is double -strict $reference] [systemClose $tline $reference 0.02]
+} -result {1 4 0 1 1}
+
+# STAND-IN AND SOA
+# At tt with vddio at 3.3 V the deepest forward bias is the NMOS drain
+# junction under the lowest pad undershoot.
+test system-standin-soa {stand-in at tt: no SOA violation, forward bias from the lowest pad voltage} -body {
+    lassign [systemRun standin_tt [systemDeck eop_standin]] code figures log
+    set folder [file join $systemBuild standin_tt]
+    set soaLog [file join $folder post.log]
+    set soaCode [systemExec env SIGNOFF_DIR=$folder tclsh tools/soa.tcl >& $soaLog]
+    set soa [systemFigures [systemText $soaLog]]
+
+    set lows {}
+    foreach name {us_v us_jse0_p_v us_jse0_n_v us_kse0_p_v us_kse0_n_v us_se0j_n_v
+            dribble_fall_p_v dribble_fall_n_v dribble_rise_n_v} {
+        lappend lows {*}[systemValue $figures $name]
+    }
+    set forward [systemValue $soa soa_forward_mv]
+    set matched [expr {[string is double -strict $forward] && [llength $lows] == 10
+        && [string is double -strict [lindex [lsort -real $lows] 0]]
+        && abs($forward + 1000 * [lindex [lsort -real $lows] 0]) <= 2}]
+    list $code [regexp -line {^error:} $log] $soaCode [systemValue $soa soa_violations] $matched
+} -result {0 0 0 0 1}
+
+# RUNS THAT MUST STOP
+test system-no-coupling {the choke without its coupling loses the padn kick} -body {
+    systemStopped [systemRun no_coupling [systemDeck eop_none -drop {^kchoke }]] {under 50 mV}
+} -result {1 0 1}
+
+test system-eop-edge-count {the eop deck given the jk stimulus stops before it runs} -body {
+    set stimulus [file join build bench system_jk.stim]
+    systemStopped [systemRun eop_jk_stimulus [systemDeck eop_none -stimulus $stimulus]] {not 7}
+} -result {1 0 1}
+
+test system-jk-edge-count {the jk deck given the eop stimulus stops} -body {
+    set stimulus [file join build bench system_eop.stim]
+    lassign [systemRun jk_eop_stimulus [systemDeck jk_none -stimulus $stimulus]] code figures log
+    list [expr {$code != 0}] [systemCount $figures] [regexp -line {^error:} $log]
+} -result {1 0 1}
+
+test system-no-padn {a deck without a padn net stops with no figure} -body {
+    systemStopped [systemRun no_padn [systemDeck eop_none -edits {{\mpadn\M} padm}]] {measure failed}
+} -result {1 0 1}
+
+# STIMULUS
+set systemBit [expr {1 / 12e6}]
+set systemPattern JKJKKJJJKKKKJJJJJKKKKKKJKJJKKJKJ
+
+proc systemStimulus {kind} {
+    global systemBuild
+    set folder [file join $systemBuild stimulus]
+    file mkdir $folder
+    set output [file join $folder $kind.stim]
+    file delete $output
+    set code [systemExec tclsh benches/system/stimulus.tcl $kind $output >& [file join $folder $kind.txt]]
+    return [list $code $output]
+}
+
+# Edge times, stop time and ramps as written, against a state sequence
+proc systemStimulusCheck {kind sequence slow} {
+    lassign [systemStimulus $kind] code output
+    if {$code != 0} {
+        return "stimulus.tcl exited with $code"
+    }
+    set text [systemText $output]
+    set levels {J {3.3 0} K {0 3.3} SE0 {0 0}}
+
+    set edges {}
+    set ramps {p {} n {}}
+    set time 0.0
+    set previous [lindex $sequence 0]
+    foreach {state duration} $sequence {
+        if {$state ne $previous} {
+            lappend edges $time
+            foreach line {p n} before [dict get $levels $previous] after [dict get $levels $state] {
+                if {$before != $after} {
+                    dict lappend ramps $line [list $time $before $after]
+                }
+            }
+            set previous $state
+        }
+        set time [expr {$time + $duration}]
+    }
+
+    set problems {}
+    set written [regexp -all -inline -line {^\.csparam t_edge(\d+)=(\S+)$} $text]
+    set count [expr {[llength $written] / 3}]
+    if {$count != [llength $edges]} {
+        lappend problems "$count edges, not [llength $edges]"
+    }
+    foreach {- index value} $written expected $edges {
+        if {$expected eq {} || abs($value - $expected) > 1e-13} {
+            lappend problems "t_edge$index is $value"
+        }
+    }
+    if {![regexp -line {^\.csparam edge_count=(\d+)$} $text -> declared] || $declared != $count} {
+        lappend problems "edge_count does not match"
+    }
+    if {![regexp -line {^\.param t_stop=(\S+)$} $text -> stop] || abs($stop - $time) > 1e-13} {
+        lappend problems "t_stop is not $time"
+    }
+
+    # Two rise times, so that a fixed ramp cannot pass
+    foreach trise {4e-9 20e-9} {
+        foreach line {p n} scale [list 1 $slow] {
+            set pairs [systemPwl $text vtx$line $trise]
+            if {abs([lindex $pairs end-1] - $time) > 1e-13} {
+                lappend problems "vtx$line ends at [lindex $pairs end-1]"
+            }
+            set found [systemRamps $pairs]
+            set expected [dict get $ramps $line]
+            if {[llength $found] != [llength $expected]} {
+                lappend problems "vtx$line has [llength $found] ramps, not [llength $expected]"
+                continue
+            }
+            foreach ramp $found want $expected {
+                lassign $ramp start duration from to
+                lassign $want wantStart wantFrom wantTo
+                if {abs($start - $wantStart) > 1e-13 || abs($duration - $scale * $trise) > 1e-13
+                        || $from != $wantFrom || $to != $wantTo} {
+                    lappend problems "vtx$line ramp $ramp at trise $trise"
+                }
+            }
+        }
+    }
+    return [list $count $problems]
+}
+
+test system-stimulus-eop {the eop stimulus holds 7 edges at the EOP times} -body {
+    global systemBit
+    set sequence [list J 50e-9 SE0 [expr {2 * $systemBit}] J 150e-9 K $systemBit \
+        SE0 [expr {2 * $systemBit}] J 150e-9 SE0 82e-9 J 60e-9]
+    systemStimulusCheck eop $sequence 1
+} -result {7 {}}
+
+test system-stimulus-jk {the jk stimulus holds the 14 changes of the 32-bit pattern} -body {
+    global systemBit systemPattern
+    set sequence [list J 50e-9]
+    foreach state [split $systemPattern {}] {
+        lappend sequence $state $systemBit
+    }
+    lappend sequence J 100e-9
+    systemStimulusCheck jk $sequence 1.1
+} -result {14 {}}
+
+test system-stimulus-unknown {an unknown stimulus kind exits with no file} -body {
+    lassign [systemStimulus nokit] code output
+    list [expr {$code != 0}] [file exists $output]
+} -result {1 0}
+
+# TABLE
+# Each case runs table.tcl on its own copy of the hand-made RUNS tree, with
+# one file changed.
+proc systemTable {name {change {}}} {
+    global systemBuild systemCases
+    set folder [file join $systemBuild table $name]
+    file delete -force $folder
+    file mkdir $folder
+    set runs [file join $folder runs]
+    file copy [file join $systemCases runs] $runs
+    if {$change ne {}} {
+        apply [list runs $change] $runs
+    }
+    set code [systemExec tclsh benches/system/table.tcl $runs > [file join $folder table.md] \
+        2> [file join $folder table.err]]
+    return [list $code [systemText [file join $folder table.md]] [systemText [file join $folder table.err]]]
+}
+
+proc systemEdit {path pattern replacement} {
+    set text [systemText $path]
+    if {[regsub -line $pattern $text $replacement text] != 1} {
+        error "$pattern is not in $path exactly once"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Cells of the table row for one run, by column title
+proc systemRow {table stimulus corner rise rtx fill} {
+    set section [lindex [regexp -inline "### $stimulus stimulus\n\n(\[^#\]*)" $table] 1]
+    set lines [split [string trim $section] \n]
+    set titles [lmap cell [lrange [split [lindex $lines 0] |] 1 end-1] {string trim $cell}]
+    set found {}
+    foreach line [lrange $lines 2 end] {
+        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        if {[lrange $cells 0 3] eq [list $corner $rise $rtx $fill]} {
+            lappend found $cells
+        }
+    }
+    if {[llength $found] != 1} {
+        return "[llength $found] rows"
+    }
+    set row [dict create]
+    foreach title $titles cell [lindex $found 0] {
+        dict set row $title $cell
+    }
+    return $row
+}
+
+test system-table-full {a full RUNS tree gives 36 rows a stimulus} -body {
+    lassign [systemTable full] code table errors
+    set standin [systemRow $table eop tt 4 45 standin]
+    list $code $errors [regexp -all -line {^\| (tt|ss_cold_low|ff_hot_high) \|} $table] \
+        [dict get $standin {forward (mV)}] [dict get $standin {SOA count}]
+} -result {0 {} 72 894 0}
+
+# The worst of a repeated figure comes second in one run and first in the
+# other, and the lowest 1-bit figure is a different one in each.
+test system-table-worst {repeated figures print their worst, in either order} -body {
+    lassign [systemTable worst] code table errors
+    set second [systemRow $table eop tt 4 45 none]
+    set first [systemRow $table eop tt 4 42.75 none]
+    set result [list $code]
+    foreach row [list $second $first] {
+        foreach title {{SE0-J padp (V)} {SE0-J padn (V)} {1-bit low (V)}} {
+            lappend result [dict get $row $title]
+        }
+    }
+    return $result
+} -result {0 4.015 -1.022 -1.028 4.059 -0.898 -0.930}
+
+# RUNS THE TABLE MUST REFUSE
+test system-table-missing {a run without one of its figures stops the table} -body {
+    lassign [systemTable missing {
+        systemEdit [file join $runs eop_none tt tt_rtx_45.0_trise_4n run.log] {^ring_ns = .*\n} {}
+    }] code table errors
+    list [expr {$code != 0}] [regexp {has no ring_ns} $errors]
+} -result {1 1}
+
+test system-table-word {a figure that is not a number stops the table} -body {
+    lassign [systemTable word {
+        systemEdit [file join $runs eop_none tt tt_rtx_45.0_trise_4n run.log] {^ring_ns = .*$} {ring_ns = $\&ring_ns}
+    }] code table errors
+    list [expr {$code != 0}] [regexp {ring_ns is not one finite number} $errors]
+} -result {1 1}
+
+test system-table-five-runs {a corner with 5 runs stops the table} -body {
+    lassign [systemTable five_runs {
+        file delete -force [file join $runs eop_standin ff_hot_high ff_hot_high_rtx_47.25_trise_20n]
+    }] code table errors
+    list [expr {$code != 0}] [regexp {holds 5 runs, not 6} $errors]
+} -result {1 1}
+
+test system-table-error-line {an error line in a run or post log stops the table} -body {
+    set result {}
+    foreach log {run.log post.log} {
+        lassign [systemTable error_$log [format {
+            set path [file join $runs jk_standin ss_cold_low ss_cold_low_rtx_45.0_trise_4n %s]
+            set channel [open $path a]
+            puts $channel "error: the transient stopped early"
+            close $channel
+        } $log]] code table errors
+        lappend result [expr {$code != 0}] [regexp {error: the transient stopped early} $errors]
+    }
+    return $result
+} -result {1 1 1 1}
+
+# ngspice echoes log(0) as -INF, which passes Tcl's double test like nan.
+test system-table-non-finite {a figure of -INF or nan stops the table with its own message} -body {
+    set result {}
+    foreach value {-INF nan} {
+        lassign [systemTable non_finite_$value [format {
+            systemEdit [file join $runs eop_none tt tt_rtx_45.0_trise_4n run.log] {^ring_ns = .*$} {ring_ns = %s}
+        } $value]] code table errors
+        lappend result [expr {$code != 0}] [regexp {^table.tcl: .*ring_ns} $errors]
+    }
+    return $result
+} -result {1 1 1 1}
+
+# ngspice echoes a vector it cannot form as an empty value. The lower of
+# the two SE0-to-J padn figures is the one spoiled here.
+test system-table-not-one-value {a figure line with no value or two values stops the table} -body {
+    set result {}
+    foreach {name line} {empty {us_se0j_n_v = } two {us_se0j_n_v = -1.022 -1.3}} {
+        lassign [systemTable value_$name [format {
+            systemEdit [file join $runs eop_none tt tt_rtx_45.0_trise_4n run.log] {^us_se0j_n_v = -1.022$} {%s}
+        } $line]] code table errors
+        lappend result [expr {$code != 0}] [regexp {us_se0j_n_v} $errors]
+    }
+    return $result
+} -result {1 1 1 1}

@@ -10,14 +10,18 @@ The guard is built from a library of Magic primitives. Each generator in lib/ is
 | ptap_ring | ptap_ring_small, ptap_ring_large | built, DRC, LVS and PEX |
 | nwell_ring | nwell_ring_small, nwell_ring_large | built, DRC, LVS and PEX |
 
-The other generators, the guard and its system bench are not built yet. signoff/pending lists every item still open.
+The system testbench (benches/system/) reproduces the choke's kick at the pads with no guard. It holds the far-end TX, the traces, the connector, the choke and the RX of the plan, and a slot at the pads that takes either nothing or a stand-in of the pad-facing leg devices held off. doc/bench.md has its disabled figures at the three CI corners.
+
+The other generators and the guard are not built yet. signoff/pending lists every item still open.
 
 ## Use
 
-    make          # draw every layout, netlist every schematic, print the library's figures at tt
+    make          # draw every layout, netlist every schematic, print the library's and the testbench's figures at tt
     make test     # the project's own tests, then sign-off of the library
+    make bench    # the disabled testbench at the three CI corners, both rise times and three TX resistances
+    make plots    # pad waveforms for doc/bench.md (needs rsvg-convert from Debian's librsvg2-bin)
 
-Everything is built into build/. Figures of the library and the run that made each are in doc/library.md, and CI times in doc/ci.md.
+Everything is built into build/. Figures of the library and the run that made each are in doc/library.md, the testbench's in doc/bench.md, and CI times in doc/ci.md.
 
 ## Tools
 
