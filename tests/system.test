@@ -1,6 +1,5 @@
 # HELPERS
 set systemBuild [file join $root build test system]
-set systemCases [file join $root tests cases system]
 set systemModels [file join $env(PDK_ROOT) $env(PDK) libs.tech combined continuous]
 file delete -force $systemBuild
 file mkdir $systemBuild
@@ -451,15 +450,76 @@ test system-stimulus-unknown {an unknown stimulus kind exits with no file} -body
 } -result {1 0}
 
 # TABLE
-# Each case runs table.tcl on its own copy of the hand-made RUNS tree, with
-# one file changed.
+# Each case runs table.tcl on its own RUNS tree, laid out as `make bench`
+# collects it, with one file changed. The logs are written here and not kept
+# under tests/cases, because the project ignores every .log file.
+proc systemLog {path lines} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"
+    foreach {name value} $lines {
+        puts $channel "$name = $value"
+    }
+    close $channel
+}
+
+# Two tt runs of the none fill carry their own values for the worst-value
+# case. Every other run repeats a plain set, and the stand-in runs get an
+# SOA post log whose forward figure counts up from 899 mV.
+proc systemRunsTree {runs} {
+    set eop {
+        os_v 4.024 us_v -1 us_jse0_p_v -0.736 us_jse0_n_v -0.7358 us_kse0_p_v -0.732
+        us_kse0_n_v -0.7318 os_se0j_p_v 4.02 os_se0j_p_v 4.024 us_se0j_n_v -1
+        us_se0j_n_v -0.996 dribble_fall_p_v -0.72 dribble_fall_n_v -0.722
+        dribble_rise_p_v 4.026 dribble_rise_n_v -1.01 ring_ns 31.02
+    }
+    set jk {p_max_v 3.964 p_min_v -0.664 n_max_v 3.984 n_min_v -0.684 floor_v 2.164}
+    set special {
+        tt,45.0,4n,none {
+            os_v 4.015 us_v -1.022 us_jse0_p_v -0.718 us_jse0_n_v -0.7178 us_kse0_p_v -0.714
+            us_kse0_n_v -0.7138 os_se0j_p_v 4.012 os_se0j_p_v 4.015 us_se0j_n_v -1.022
+            us_se0j_n_v -1.02 dribble_fall_p_v -0.714 dribble_fall_n_v -0.715
+            dribble_rise_p_v 4.008 dribble_rise_n_v -1.028 ring_ns 31.21
+        }
+        tt,42.75,4n,none {
+            os_v 4.059 us_v -0.898 us_jse0_p_v -0.717 us_jse0_n_v -0.7168 us_kse0_p_v -0.713
+            us_kse0_n_v -0.7128 os_se0j_p_v 4.059 os_se0j_p_v 4.055 us_se0j_n_v -0.896
+            us_se0j_n_v -0.898 dribble_fall_p_v -0.93 dribble_fall_n_v -0.716
+            dribble_rise_p_v 4.007 dribble_rise_n_v -0.912 ring_ns 31.3
+        }
+    }
+    set forward 899
+    foreach stimulus {eop jk} {
+        foreach fill {none standin} {
+            foreach corner {tt ss_cold_low ff_hot_high} {
+                foreach rtx {42.75 45.0 47.25} {
+                    foreach rise {4n 20n} {
+                        set folder [file join $runs ${stimulus}_$fill $corner ${corner}_rtx_${rtx}_trise_$rise]
+                        set figures [set $stimulus]
+                        if {$stimulus eq "eop" && [dict exists $special $corner,$rtx,$rise,$fill]} {
+                            set figures [dict get $special $corner,$rtx,$rise,$fill]
+                        }
+                        systemLog [file join $folder run.log] [list \
+                            rtx_ohm [format %g $rtx] trise_ns [string trimright $rise n] {*}$figures]
+                        if {$fill eq "standin"} {
+                            set value [expr {$corner eq "tt" && $rtx eq "45.0" && $rise eq "4n" && $stimulus eq "eop"
+                                ? 894.1 : [incr forward]}]
+                            systemLog [file join $folder post.log] [list soa_violations 0 soa_forward_mv $value]
+                        }
+                    }
+                }
+            }
+        }
+    }
+}
+
 proc systemTable {name {change {}}} {
-    global systemBuild systemCases
+    global systemBuild
     set folder [file join $systemBuild table $name]
     file delete -force $folder
     file mkdir $folder
     set runs [file join $folder runs]
-    file copy [file join $systemCases runs] $runs
+    systemRunsTree $runs
     if {$change ne {}} {
         apply [list runs $change] $runs
     }
