@@ -213,7 +213,7 @@ proc systemRingPeriod {elements resistance} {
     set capacitance [expr {[dict get $elements delay] / [dict get $elements impedance]
         + [dict get $elements receiver]}]
     set omega [expr {1 / sqrt($inductance * $capacitance)}]
-    set zeta [expr {$resistance / 2 * sqrt($capacitance / $inductance)}]
+    set zeta [expr {$resistance / 2.0 * sqrt($capacitance / $inductance)}]
     return [expr {2 * acos(-1) / ($omega * sqrt(1 - $zeta ** 2)) * 1e9}]
 }
 
