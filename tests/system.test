@@ -324,6 +324,56 @@ test system-standin-soa {stand-in at tt: no SOA violation, forward bias from the
 } -result {0 0 0 0 1}
 
 # RUNS THAT MUST STOP
+# PAD CAPACITANCE, SECOND SIMULATION
+# padcap.spice takes the stand-in's pad capacitance from an AC run. Here the
+# pad is ramped by 0.1 V in 100 ns around 0 V and vddio, and C = I / (dV/dt)
+# is read at the middle of each ramp.
+proc systemModelLines {} {
+    global systemModels
+    set lines [list ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    foreach model {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet} {
+        lappend lines ".include [file join $systemModels $model.spice]"
+    }
+    return $lines
+}
+
+test system-padcap-ramp {stand-in pad capacitance from AC against a slow ramp} -body {
+    global root
+    set fill [systemText [file join $root build bench pad_fill_standin.spice]]
+    set padcap [split [systemText [file join $root benches system padcap.spice]] \n]
+    set ac [join [list [lindex $padcap 0] {*}[systemModelLines] ".param vdd=1.8 vddio=3.3" \
+        $fill {*}[lrange $padcap 1 end]] \n]
+    lassign [systemRun padcap_ac $ac] acCode acFigures
+
+    set ramp [join [list "* stand-in pad capacitance by ramps" {*}[systemModelLines] $fill {
+xfill pad padn vddio vdd 0 pad_fill_standin
+vpad pad 0 pwl(0 0 100n 0.1 200n 0.1 300n 3.25 400n 3.25 500n 3.35)
+vpadn padn 0 0
+vvddio vddio 0 3.3
+vvdd vdd 0 1.8
+.tran 1n 500n
+.control
+set num_threads=1
+run
+meas tran i_low find i(vpad) at=50n
+meas tran i_high find i(vpad) at=450n
+let c_low = -i_low / 1e6 * 1e12
+let c_high = -i_high / 1e6 * 1e12
+echo "c_low_pf = $&c_low"
+echo "c_high_pf = $&c_high"
+.endc
+.end}] \n]
+    lassign [systemRun padcap_ramp $ramp] rampCode rampFigures
+
+    set result [list $acCode $rampCode]
+    foreach name {c_low_pf c_high_pf} {
+        set reference [systemValue $acFigures $name]
+        lappend result [expr {[string is double -strict $reference] && $reference > 0.05}] \
+            [systemClose [systemValue $rampFigures $name] $reference 0.1]
+    }
+    return $result
+} -result {0 0 1 1 1 1}
+
 test system-no-coupling {the choke without its coupling loses the padn kick} -body {
     systemStopped [systemRun no_coupling [systemDeck eop_none -drop {^kchoke }]] {under 50 mV}
 } -result {1 0 1}

@@ -1,24 +1,37 @@
 # CI time
 
-CI runs `bash .ci/run` from a fresh clone. It builds the six library layouts and their netlists, netlists the detector testbench, runs the tcltest suite and then `signoff run signoff/primitives.toml`.
+CI runs `bash .ci/run` from a fresh clone. It builds the six library layouts and their netlists, netlists the detector testbench and the system testbench, runs the tcltest suite and then `signoff run signoff/primitives.toml`.
 
-Both runs below were made at commit 6983542 on this machine (8 cores, AMD EPYC), from a fresh clone with an empty HOME. The two-CPU run was started as `taskset -c 0,1 bash .ci/run`, so every process it started was held to two cores.
+Both runs below were made at commit 36cf35f on this machine (8 cores, AMD EPYC), from a fresh clone with an empty HOME. The two-CPU run was started as `taskset -c 0,1 bash .ci/run`, so every process it started was held to two cores.
 
 | Run | Wall time | CPU time (user + sys) |
 | --- | --- | --- |
-| 8 cores | 14.4 s | 28.4 s |
-| 2 CPUs | 14.9 s | 22.0 s |
+| 8 cores | 25.9 s | 41.2 s |
+| 2 CPUs | 21.8 s | 28.7 s |
 
 Time of each signoff check, as signoff printed it:
 
 | Check | 8 cores | 2 CPUs |
 | --- | --- | --- |
-| lock | 0 s | 0 s |
-| drc (6 cells, Magic and KLayout) | 4 s | 5 s |
-| lvs (6 cells) | 1 s | 3 s |
-| pex (6 cells) | 1 s | 3 s |
-| spec (ratioed testbench, 3 corners) | 4 s | 8 s |
+| lock | not applicable, signoff found no locked folder beside the clone | the same |
+| drc (6 cells, Magic and KLayout) | 5 s | 5 s |
+| lvs (6 cells) | 1 s | 2 s |
+| pex (6 cells) | 1 s | 2 s |
+| spec (ratioed testbench, 3 corners) | 4 s | 7 s |
 
-The build before signoff (six Magic runs, seven xschem runs) and the seven test cases take the rest, about 5 s. One corner of the ratioed testbench takes about 4.3 s of CPU including the extraction of both cells, of which the ngspice run is about 1.3 s.
+The build before signoff (six Magic runs, thirteen xschem runs) and the 90 test cases take the rest. The test suite alone takes about 11.5 s of wall time on 8 cores, most of it in the system testbench cases (10 ngspice runs, one of them with the PDK models).
 
-Against the plan's budget of about 100 CPU minutes, this issue's part is under half a CPU minute.
+## System testbench
+
+The system testbench is not run by signoff in CI. Its decks were timed at tt with 4 ns edges and rtx = 45 ohm, as ngspice runs of the decks that `signoff sim signoff/system.toml BENCH --corner tt --at trise=4n` wrote, at commit 36cf35f. Each figure is the median CPU time (user + sys) of five runs on one core, with the PDK models loaded.
+
+| Deck | Transient | CPU time |
+| --- | --- | --- |
+| eop, stand-in | 908.7 ns | 1.2 s |
+| jk, stand-in | 2.82 us | 3.7 s |
+| eop, nothing at the pads | 908.7 ns | 0.6 s |
+| jk, nothing at the pads | 2.82 us | 1.5 s |
+
+The SOA post script adds 0.25 s to an eop run and 0.9 s to a jk run. The whole `make bench` (72 runs) took 37.8 s of wall time and 168 s of CPU on 8 cores. The plan expects the extracted guard at 1 to 2 minutes per eop transient, so the stand-in's second says nothing yet about the guard's own cost.
+
+Against the plan's budget of about 100 CPU minutes, CI so far takes under one CPU minute.
