@@ -2,24 +2,24 @@
 
 CI runs `bash .ci/run` from a fresh clone. It builds the six library layouts and their netlists, netlists the detector testbench and the system testbench, runs the tcltest suite and then `signoff run signoff/primitives.toml`.
 
-Both runs below were made at commit 36cf35f on this machine (8 cores, AMD EPYC), from a fresh clone with an empty HOME. The two-CPU run was started as `taskset -c 0,1 bash .ci/run`, so every process it started was held to two cores.
+Both runs below were made at commit 19f6024 on this machine (8 cores, AMD EPYC), from a fresh clone with an empty HOME. The two-CPU run was started as `taskset -c 0,1 bash .ci/run`, so every process it started was held to two cores.
 
 | Run | Wall time | CPU time (user + sys) |
 | --- | --- | --- |
-| 8 cores | 25.9 s | 41.2 s |
-| 2 CPUs | 21.8 s | 28.7 s |
+| 8 cores | 23.5 s | 36.3 s |
+| 2 CPUs | 22.0 s | 28.9 s |
 
 Time of each signoff check, as signoff printed it:
 
 | Check | 8 cores | 2 CPUs |
 | --- | --- | --- |
 | lock | not applicable, signoff found no locked folder beside the clone | the same |
-| drc (6 cells, Magic and KLayout) | 5 s | 5 s |
-| lvs (6 cells) | 1 s | 2 s |
-| pex (6 cells) | 1 s | 2 s |
-| spec (ratioed testbench, 3 corners) | 4 s | 7 s |
+| drc (6 cells, Magic and KLayout) | 4 s | 5 s |
+| lvs (6 cells) | 1 s | 3 s |
+| pex (6 cells) | 1 s | 3 s |
+| spec (ratioed testbench, 3 corners) | 3 s | 8 s |
 
-The build before signoff (six Magic runs, thirteen xschem runs) and the 90 test cases take the rest. The test suite alone takes about 11.5 s of wall time on 8 cores, most of it in the system testbench cases (10 ngspice runs, one of them with the PDK models).
+The build before signoff (six Magic runs, thirteen xschem runs) and the 91 test cases take the rest. The test suite alone takes about 12 s of wall time on 8 cores, most of it in the system testbench cases (12 ngspice runs, three of them with the PDK models).
 
 ## System testbench
 
