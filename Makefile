@@ -10,7 +10,9 @@ TOP_IS_SUBCKT := 1
 XSCHEM_VARS :=
 
 CELLS := ratioed_inverter_small ratioed_inverter_large \
-	ptap_ring_small ptap_ring_large nwell_ring_small nwell_ring_large
+	ptap_ring_small ptap_ring_large nwell_ring_small nwell_ring_large \
+	centroid_pair_small centroid_pair_large cascode_mirror_small cascode_mirror_large
+BENCHES := ratioed pair mirror
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
@@ -21,7 +23,7 @@ all: layouts netlists benches figures
 
 layouts: $(GDS)
 netlists: $(NETLISTS)
-benches: build/bench/ratioed_tb.spice system
+benches: $(BENCHES:%=build/bench/%_tb.spice) system
 
 # LAYOUT
 # Each cell is drawn in a folder of its own, because the kit's device
@@ -42,9 +44,10 @@ build/netlist/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/*.sch cells/*
 
 # TESTBENCHES
 # A testbench is netlisted as a top level, not as a subcircuit.
-build/bench/ratioed_tb.spice: TOP_IS_SUBCKT := 0
-build/bench/ratioed_tb.spice: benches/ratioed/ratioed_tb.sch cells/xschemrc \
-		$(wildcard cells/ratioed_inverter_*.sym) $(wildcard cells/ratioed_inverter_*.sch)
+build/bench/%_tb.spice: TOP_IS_SUBCKT := 0
+# Each bench lives in benches/NAME/, so its folder comes from the stem.
+.SECONDEXPANSION:
+build/bench/%_tb.spice: benches/$$*/$$*_tb.sch cells/xschemrc $(wildcard cells/*.sym cells/*.sch)
 	@mkdir -p build/bench build/home/.xschem
 	$(XSCHEM) -o build/bench $<
 	@test -s $@
@@ -113,8 +116,6 @@ plots: system
 	done
 
 # FIGURES AT TT
-BENCHES := ratioed
-
 figures: layouts netlists benches
 	signoff sim signoff/primitives.toml $(BENCHES) --corner tt
 	signoff sim signoff/system.toml eop_standin jk_standin --corner tt --at trise=4n,20n

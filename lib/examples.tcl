@@ -8,4 +8,8 @@ set examples {
     ptap_ring_large {ptap_ring {enclose ratioed_inverter_large ring 1 port vss}}
     nwell_ring_small {nwell_ring {enclose ptap_ring_small ring 0.6 port vddio}}
     nwell_ring_large {nwell_ring {enclose ptap_ring_large ring 1 port vddio}}
+    centroid_pair_small {centroid_pair {w 6 l 3 nf 1 units_a 2 units_b 2 rows 1}}
+    centroid_pair_large {centroid_pair {w 6 l 3 nf 1 units_a 4 units_b 4 rows 2}}
+    cascode_mirror_small {cascode_mirror {form pmos ratio 4 ref_units 1 rows 1 w 2 l 2 nf 1 cw 2 cl 4}}
+    cascode_mirror_large {cascode_mirror {form nmos ratio 20 ref_units 2 rows 2 w 4 l 1 nf 1}}
 }

@@ -1,93 +1,25 @@
+source [file join $root tests benchdeck.tcl]
+
 # HELPERS
 set benchNetlist [file join $root build bench ratioed_tb.spice]
 set standins [file join $root tests cases ratioed_standins.spice]
-set modelFolder [file join $env(PDK_ROOT) $env(PDK) libs.tech combined]
 
 # The small stand-in trips at 0.5 V after 2 ns and the large one at 0.8 V
 # after 6 ns. The large one switches 0.4 V further down on a falling ramp,
 # which adds 0.5 ns at 0.8 V/ns and 2.42 ns at 0.165 V/ns.
 set standinDefaults {
+    vdd 1.8 vddio 3.3
     small_trip 0.5 small_delay 2n small_shift 0
     large_trip 0.8 large_delay 6n large_shift 0.4
 }
 
-# The bench netlist with its own copies of the cells dropped, as signoff
-# drops them, and the stand-ins and the tt models added. Only the FET
-# models are read, because the whole library takes seconds to load.
 proc standinDeck {{changes {}} {dropPattern {}}} {
-    global benchNetlist standins standinDefaults modelFolder root
-    set channel [open $benchNetlist]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set deck [list [lindex $lines 0] \
-        ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    foreach model {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet} {
-        lappend deck ".include [file join $modelFolder continuous $model.spice]"
-    }
-    lappend deck ".param vdd=1.8 vddio=3.3"
-    dict for {name value} [dict merge $standinDefaults $changes] {
-        lappend deck ".param $name=$value"
-    }
-    lappend deck ".include $standins"
-
-    set inCell 0
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\.subckt\s+ratioed_inverter_} $line]} {
-            set inCell 1
-        }
-        if {$inCell} {
-            if {[regexp -nocase {^\.ends} $line]} {
-                set inCell 0
-            }
-            continue
-        }
-        if {$dropPattern ne {} && [regexp $dropPattern $line]} {
-            continue
-        }
-        regsub {^\.include benches/} $line ".include $root/benches/" line
-        lappend deck $line
-    }
-    return [join $deck \n]
+    global benchNetlist standins standinDefaults
+    standinBench $benchNetlist $standins {ratioed_inverter_} [dict merge $standinDefaults $changes] $dropPattern
 }
 
-# Runs one deck in its own folder and returns its exit code, its figures
-# as a dictionary of value lists, and its log.
 proc runDeck {name deck} {
-    global root
-    set folder [file join $root build test ratioed $name]
-    file delete -force $folder
-    file mkdir $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $channel
-    set channel [open [file join $folder bench.spice] w]
-    puts $channel $deck
-    close $channel
-
-    set here [pwd]
-    cd $folder
-    set code 0
-    if {[catch {exec ngspice -b bench.spice >& run.log} message options]} {
-        set status [dict get $options -errorcode]
-        if {[lindex $status 0] eq "CHILDSTATUS"} {
-            set code [lindex $status 2]
-        } else {
-            set code -1
-        }
-    }
-    cd $here
-
-    set channel [open [file join $folder run.log]]
-    set log [read $channel]
-    close $channel
-    set figures [dict create]
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> figure value]} {
-            dict lappend figures $figure $value
-        }
-    }
-    return [list $code $figures $log]
+    runStandin ratioed $name $deck
 }
 
 proc within {value low high} {
@@ -104,14 +36,6 @@ proc allWithin {values expected tolerance} {
         }
     }
     return 1
-}
-
-proc figureCount {figures} {
-    set count 0
-    dict for {name values} $figures {
-        incr count [llength $values]
-    }
-    return $count
 }
 
 # KNOWN ANSWER
@@ -139,20 +63,20 @@ test ratioed-known-delay {delay_ns runs small fast, small slow, large fast, larg
 # RUNS THAT MUST FAIL
 test ratioed-no-dc-trip {a cell that never switches ends the run with no figure} -body {
     lassign [runDeck no_trip [standinDeck {large_trip -1}]] code figures log
-    list [expr {$code != 0}] [figureCount $figures] [regexp -line {^error: .*dc sweep} $log]
+    list [expr {$code != 0}] [countFigures $figures] [regexp -line {^error: .*dc sweep} $log]
 } -result {1 0 1}
 
 test ratioed-no-ramp-crossing {an output still high at the end of the ramp ends the run with no figure} -body {
     lassign [runDeck late [standinDeck {small_delay 500n}]] code figures log
-    list [expr {$code != 0}] [figureCount $figures] [regexp -line {^error: .*never fell} $log]
+    list [expr {$code != 0}] [countFigures $figures] [regexp -line {^error: .*never fell} $log]
 } -result {1 0 1}
 
 test ratioed-output-first {an output that falls before its input crosses the trip ends the run} -body {
     lassign [runDeck early [standinDeck {small_delay 0.1n small_shift -0.4}]] code figures log
-    list [expr {$code != 0}] [figureCount $figures] [regexp -line {^error: .*before its input} $log]
+    list [expr {$code != 0}] [countFigures $figures] [regexp -line {^error: .*before its input} $log]
 } -result {1 0 1}
 
 test ratioed-missing-ramp {a bench without its slow ramp source ends the run with no figure} -body {
     lassign [runDeck no_ramp [standinDeck {} {^vslow }]] code figures log
-    list [expr {$code != 0}] [figureCount $figures]
+    list [expr {$code != 0}] [countFigures $figures]
 } -result {1 0}

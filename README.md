@@ -9,6 +9,8 @@ The guard is built from a library of Magic primitives. Each generator in lib/ is
 | ratioed_inverter | ratioed_inverter_small (bias-starved pull-up), ratioed_inverter_large (long pull-up) | built, DRC, LVS, PEX and bench |
 | ptap_ring | ptap_ring_small, ptap_ring_large | built, DRC, LVS and PEX |
 | nwell_ring | nwell_ring_small, nwell_ring_large | built, DRC, LVS and PEX |
+| centroid_pair | centroid_pair_small (ABBA), centroid_pair_large (ABBA over BAAB) | built, DRC, LVS, PEX and mismatch bench |
+| cascode_mirror | cascode_mirror_small (PMOS, 1:4), cascode_mirror_large (NMOS, 1:20 in two rows) | built, DRC, LVS, PEX and bench |
 
 The system testbench (benches/system/) reproduces the choke's kick at the pads with no guard. It holds the far-end TX, the traces, the connector, the choke and the RX of the plan, and a slot at the pads that takes either nothing or a stand-in of the pad-facing leg devices held off. doc/bench.md has its disabled figures at the three CI corners.
 
