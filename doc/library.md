@@ -113,7 +113,7 @@ The ports are ga, gb, da, db and s, in that order. In the extracted large exampl
 
 ### Testbench
 
-The testbench (benches/pair/) feeds each example from an ideal tail current source on vddio, 20 uA for the small example and 40 uA for the large one, so both run at the same current density. The gates sit at a common mode of 0.3 V, the middle of the comparator's input range, and the drains are held at 0.3 V through ammeters. A DC sweep of v(ga) - v(gb) from -60 mV to 60 mV in 0.1 mV steps finds the point where the two drain currents are equal.
+The testbench (benches/pair/) feeds each example from an ideal tail current source on vddio, 20 uA for the small example and 40 uA for the large one, so both run at the same current density. The gates sit at a common mode of 0.3 V, one of the two at which the comparator's skew is measured, and the drains are held at 0.3 V through ammeters. A DC sweep of v(ga) - v(gb) from -60 mV to 60 mV in 0.1 mV steps finds the point where the two drain currents are equal.
 
 | Figure | Definition |
 | --- | --- |
@@ -123,6 +123,8 @@ The testbench (benches/pair/) feeds each example from an ideal tail current sour
 The deck stops with an error when a pair does not balance inside the sweep, when it balances more than once, or when the two drains together carry less or more than the tail current by over 1%. pair.offset_mv is the small example's alone, because a mismatch statistic takes one value from each sample.
 
 ### Figures
+
+All three runs were made at commit f353b59.
 
 | Run | Netlist | Samples | Sigma, small (mV) | Sigma, large (mV) | Row figure (mV) |
 | --- | --- | --- | --- | --- | --- |
@@ -144,7 +146,7 @@ which gives 2.83 mV for the small example (n W L = 36 um2) and 2.00 mV for the l
 
 A low-voltage cascode current mirror of g5v0d10v5 units, the limiter and bias mirror of the guard. Every column stacks a mirror unit on the rail side and a cascode unit above it. A reference column has its mirror gate on iref, its cascode gate on vcasc and its cascode drain on iref, so the diode connection runs from the reference cascode's drain to the mirror gates. An output column has the same gates, its mirror drain on the shared internal net no and its cascode drain on iout. The output current is ratio times iref, and vcasc must hold the mirror units just in saturation.
 
-We first drew the self-biased stacked form, in which each unit of the reference column is diode-connected. Its reference side needs two gate-source drops plus the cascode's body effect, about 2.9 V for these devices at ss_cold_low, where vddio is 2.97 V, so the form was dropped. The low-voltage form needs one gate-source drop at iref and about 0.5 V across an output.
+We first drew the self-biased stacked form, in which each unit of the reference column is diode-connected. Its reference side needs two gate-source drops plus the cascode's body effect. In scratch simulations of that form at tt (not kept) it took 2.58 V for the large example and 3.38 V for the small one, against a vddio of 3.3 V at tt and 2.97 V at ss_cold_low, so the form was dropped. The low-voltage form needs one gate-source drop at iref and about 0.5 V across an output.
 
 Each unit is its own PDK device, drawn with `guard 0`. The nmos form sits in one p-tap ring on vss and the pmos form in one shared n-well with an n-tap ring on vddio. One row holds the reference columns in the middle with the output columns split evenly on both sides, and a dummy column at both ends. Two rows place the second row upside down, so that the cascode rows meet on one shared vcasc bar in the middle and the mirror rows sit outside, and each row holds half of the reference columns. Every output column has the same local wiring. A wide metal2 strap over each mirror row carries the rail and is tied to the ring at both ends.
 
@@ -163,9 +165,9 @@ Each unit is its own PDK device, drawn with `guard 0`. The nmos form sits in one
 | cascode_mirror_small | pmos, 1:4 | D O O R O O D | W = 2, L = 2 | W = 2, L = 4 | 36.86 x 8.91 | 328.4 |
 | cascode_mirror_large | nmos, 1:20 | two rows of D, 10 O, R, 10 O, D | W = 4, L = 1 | W = 4, L = 1 | 45.51 x 22.21 | 1010.8 |
 
-The ports are iref, vcasc, iout and the rail (vddio or vss), in that order. iref, vcasc and the rail are labelled on metal1 and iout on metal2. In the large example all three signal ports lie inside the ring, so a cell above must reach them with vias. The small example's cascode is 4 um long because a 2 um PMOS cascode with 3 V across it showed impact ionisation, which raised the output current by up to 6% at ff_hot_high near the top of the range.
+The ports are iref, vcasc, iout and the rail (vddio or vss), in that order. iref, vcasc and the rail are labelled on metal1 and iout on metal2. In both examples the signal ports lie inside the closed metal1 of the ring, so a cell above reaches them from above with vias. The small example's cascode is 4 um long. With a 2 um cascode the output current rose with headroom near the top of the range, by 6.4% at ff_hot_high with 3.56 V of headroom in a scratch run (not kept). We attribute the rise to impact ionisation in the cascode, which was not simulated separately. At 4 um it is gone.
 
-Both mirror cells are extracted with wiring resistance (`parasitics = "rc"` in signoff/primitives.toml), because the large example carries 1 mA along its rail strap. The reference columns sit in the middle, furthest from the ring ties, and the strap resistance raises the large example's error by 0.1 to 0.14 points against a capacitance-only extraction.
+Both mirror cells are extracted with wiring resistance (`parasitics = "rc"` in signoff/primitives.toml), because the large example carries 1 mA along its rail strap. The reference columns sit in the middle, furthest from the ring ties, and the strap resistance raises the large example's error by 0.09 to 0.14 points against a capacitance-only extraction of the same layout.
 
 ### Testbench
 
@@ -208,4 +210,4 @@ The case fails beyond 10%. The body transconductance alone is about a fifth of t
 
 `signoff run signoff/primitives.toml` at commit 6983542 passed drc, lvs and pex for the first six examples (Magic and KLayout DRC, Magic extraction matched by netgen).
 
-At commit COMMIT the same command passed drc, lvs and pex for all ten examples, and the spec check met the binding row mirror_ratio and the stretch row pair_offset. The spec check is open only on rows whose cells are not built yet (trim_dnl, trim_span, delta_vbe), and the stretch row detector_trip is missed as described above.
+At commit f353b59 the same command passed drc, lvs and pex for all ten examples, and the spec check met the binding row mirror_ratio and the stretch row pair_offset. The spec check is open only on rows whose cells are not built yet (trim_dnl, trim_span, delta_vbe), and the stretch row detector_trip is missed as described above.
