@@ -1,4 +1,4 @@
-source [file join $root tests benchdeck.tcl]
+source [file join $root tests helpers.tcl]
 
 # HELPERS
 set mirrorNetlist [file join $root build bench mirror_tb.spice]
@@ -62,13 +62,11 @@ test mirror-knee-inside {a 10 % drop reaching just above 1.2 V is counted} -body
 
 # RUNS THAT MUST FAIL
 test mirror-falling-output {an output current that falls with headroom stops the run} -body {
-    lassign [mirrorRun falling {small_a1 -0.5}] code figures log
-    list [expr {$code != 0}] [countFigures $figures] [regexp -line {^error: .*does not rise} $log]
+    stoppedRun [mirrorRun falling {small_a1 -0.5}] {does not rise}
 } -result {1 0 1}
 
 test mirror-short-sweep {a vddio below the compliance range stops the run} -body {
-    lassign [mirrorRun short_sweep {vddio 1.1}] code figures log
-    list [expr {$code != 0}] [countFigures $figures] [regexp -line {^error: .*below the compliance} $log]
+    stoppedRun [mirrorRun short_sweep {vddio 1.1}] {below the compliance}
 } -result {1 0 1}
 
 test mirror-missing-ammeter {a bench without the large output ammeter ends with no figure} -body {

@@ -1,4 +1,4 @@
-source [file join $root tests benchdeck.tcl]
+source [file join $root tests helpers.tcl]
 
 # HELPERS
 set pairNetlist [file join $root build bench pair_tb.spice]
@@ -40,13 +40,11 @@ test pair-edge-inside {an offset of 59 mV is still read} -body {
 
 # RUNS THAT MUST FAIL
 test pair-edge-outside {an offset of 61 mV does not balance in the sweep} -body {
-    lassign [pairRun outside {large_offset -61m}] code figures log
-    list [expr {$code != 0}] [countFigures $figures] [regexp -line {^error: .*does not balance} $log]
+    stoppedRun [pairRun outside {large_offset -61m}] {does not balance}
 } -result {1 0 1}
 
 test pair-three-crossings {a balance that crosses zero three times is refused} -body {
-    lassign [pairRun folded {small_offset 0 small_fold 10000 small_fold_at 30m}] code figures log
-    list [expr {$code != 0}] [countFigures $figures] [regexp -line {^error: .*more than once} $log]
+    stoppedRun [pairRun folded {small_offset 0 small_fold 10000 small_fold_at 30m}] {more than once}
 } -result {1 0 1}
 
 test pair-tail-leak-inside {half a percent of the tail lost is still accepted} -body {
@@ -55,8 +53,7 @@ test pair-tail-leak-inside {half a percent of the tail lost is still accepted} -
 } -result {0 1}
 
 test pair-tail-leak-outside {two percent of the tail lost stops the run} -body {
-    lassign [pairRun leak_outside {small_leak 0.02}] code figures log
-    list [expr {$code != 0}] [countFigures $figures] [regexp -line {^error: .*tail current} $log]
+    stoppedRun [pairRun leak_outside {small_leak 0.02}] {tail current}
 } -result {1 0 1}
 
 test pair-missing-ammeter {a bench without one drain ammeter ends with no figure} -body {

@@ -1,4 +1,4 @@
-source [file join $root tests benchdeck.tcl]
+source [file join $root tests helpers.tcl]
 
 # HELPERS
 set benchNetlist [file join $root build bench ratioed_tb.spice]
@@ -22,22 +22,6 @@ proc runDeck {name deck} {
     runStandin ratioed $name $deck
 }
 
-proc within {value low high} {
-    expr {[string is double -strict $value] && $value >= $low && $value <= $high}
-}
-
-proc allWithin {values expected tolerance} {
-    if {[llength $values] != [llength $expected]} {
-        return 0
-    }
-    foreach value $values target $expected {
-        if {![within $value [expr {$target - $tolerance}] [expr {$target + $tolerance}]]} {
-            return 0
-        }
-    }
-    return 1
-}
-
 # KNOWN ANSWER
 # The level-down gate adds under 0.1 ns to each stand-in delay.
 lassign [runDeck known [standinDeck]] knownCode known knownLog
@@ -47,33 +31,30 @@ test ratioed-known-runs {the stand-in bench ends cleanly} -body {
 } -result {0 0}
 
 test ratioed-known-trip {trip_mv is printed small then large, at the stand-in trips} -body {
-    list [allWithin [dict get $known trip_mv] {500 800} 5] \
-        [within [dict get $known trip_small_mv] 495 505] \
-        [within [dict get $known trip_large_mv] 795 805]
+    list [allNear [dict get $known trip_mv] {500 800} 5] \
+        [near [dict get $known trip_small_mv] 500 5] \
+        [near [dict get $known trip_large_mv] 800 5]
 } -result {1 1 1}
 
 test ratioed-known-delay {delay_ns runs small fast, small slow, large fast, large slow} -body {
-    list [allWithin [dict get $known delay_ns] {2.05 2.05 6.55 8.47} 0.1] \
-        [within [dict get $known delay_small_fast_ns] 1.95 2.15] \
-        [within [dict get $known delay_small_slow_ns] 1.95 2.15] \
-        [within [dict get $known delay_large_fast_ns] 6.45 6.65] \
-        [within [dict get $known delay_large_slow_ns] 8.37 8.57]
+    list [allNear [dict get $known delay_ns] {2.05 2.05 6.55 8.47} 0.1] \
+        [near [dict get $known delay_small_fast_ns] 2.05 0.1] \
+        [near [dict get $known delay_small_slow_ns] 2.05 0.1] \
+        [near [dict get $known delay_large_fast_ns] 6.55 0.1] \
+        [near [dict get $known delay_large_slow_ns] 8.47 0.1]
 } -result {1 1 1 1 1}
 
 # RUNS THAT MUST FAIL
 test ratioed-no-dc-trip {a cell that never switches ends the run with no figure} -body {
-    lassign [runDeck no_trip [standinDeck {large_trip -1}]] code figures log
-    list [expr {$code != 0}] [countFigures $figures] [regexp -line {^error: .*dc sweep} $log]
+    stoppedRun [runDeck no_trip [standinDeck {large_trip -1}]] {dc sweep}
 } -result {1 0 1}
 
 test ratioed-no-ramp-crossing {an output still high at the end of the ramp ends the run with no figure} -body {
-    lassign [runDeck late [standinDeck {small_delay 500n}]] code figures log
-    list [expr {$code != 0}] [countFigures $figures] [regexp -line {^error: .*never fell} $log]
+    stoppedRun [runDeck late [standinDeck {small_delay 500n}]] {never fell}
 } -result {1 0 1}
 
 test ratioed-output-first {an output that falls before its input crosses the trip ends the run} -body {
-    lassign [runDeck early [standinDeck {small_delay 0.1n small_shift -0.4}]] code figures log
-    list [expr {$code != 0}] [countFigures $figures] [regexp -line {^error: .*before its input} $log]
+    stoppedRun [runDeck early [standinDeck {small_delay 0.1n small_shift -0.4}]] {before its input}
 } -result {1 0 1}
 
 test ratioed-missing-ramp {a bench without its slow ramp source ends the run with no figure} -body {

@@ -1,15 +1,10 @@
+source [file join $root tests helpers.tcl]
+
 # HELPERS
 set systemBuild [file join $root build test system]
 set systemModels [file join $env(PDK_ROOT) $env(PDK) libs.tech combined continuous]
 file delete -force $systemBuild
 file mkdir $systemBuild
-
-proc systemText {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # A built system deck with its stimulus, fill and control files written in,
 # as signoff writes them. They cannot stay included, because in hsa mode a
@@ -19,7 +14,7 @@ proc systemText {path} {
 proc systemDeck {bench args} {
     global root systemModels
     set options [dict merge {-rtx 45 -trise 4n -stimulus {} -edits {} -drop {}} $args]
-    set lines [split [systemText [file join $root build bench system_$bench.spice]] \n]
+    set lines [split [readText [file join $root build bench system_$bench.spice]] \n]
 
     set deck [list [lindex $lines 0]]
     if {[string match *_standin $bench]} {
@@ -36,7 +31,7 @@ proc systemDeck {bench args} {
             if {[string match *.stim $path] && [dict get $options -stimulus] ne {}} {
                 set path [dict get $options -stimulus]
             }
-            lappend body {*}[split [string trimright [systemText [file join $root $path]] \n] \n]
+            lappend body {*}[split [string trimright [readText [file join $root $path]] \n] \n]
         } else {
             lappend body $line
         }
@@ -64,82 +59,18 @@ proc systemDeck {bench args} {
     return [join $deck \n]
 }
 
-# Runs one deck as run.sp in its own folder and returns its exit code, its
-# figures as a dictionary of value lists, and its log.
-proc systemRun {name deck} {
-    global systemBuild
-    set folder [file join $systemBuild $name]
-    file delete -force $folder
-    file mkdir $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $channel
-    set channel [open [file join $folder run.sp] w]
-    puts $channel $deck
-    close $channel
-
-    set here [pwd]
-    cd $folder
-    set code [systemExec ngspice -b run.sp >& run.log]
-    cd $here
-    set log [systemText [file join $folder run.log]]
-    return [list $code [systemFigures $log] $log]
-}
-
-proc systemExec {args} {
-    if {[catch {exec {*}$args} message options]} {
-        set status [dict get $options -errorcode]
-        if {[lindex $status 0] eq "CHILDSTATUS"} {
-            return [lindex $status 2]
-        }
-        return -1
-    }
-    return 0
-}
-
-proc systemFigures {log} {
-    set figures [dict create]
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> figure value]} {
-            dict lappend figures $figure $value
-        }
-    }
-    return $figures
-}
-
 # Runs shared by several cases are made once, on first use.
 proc systemShared {name bench args} {
     global systemShared
     if {![info exists systemShared($name)]} {
-        set systemShared($name) [systemRun $name [systemDeck $bench {*}$args]]
+        set systemShared($name) [runStandin system $name [systemDeck $bench {*}$args]]
     }
     return $systemShared($name)
-}
-
-proc systemValue {figures name} {
-    if {![dict exists $figures $name]} {
-        return missing
-    }
-    return [dict get $figures $name]
-}
-
-proc systemCount {figures} {
-    set count 0
-    dict for {name values} $figures {
-        incr count [llength $values]
-    }
-    return $count
 }
 
 proc systemClose {value target fraction} {
     expr {[string is double -strict $value]
         && abs($value - $target) <= $fraction * abs($target)}
-}
-
-# A run that must stop: non-zero exit, no figure and an error line
-proc systemStopped {result pattern} {
-    lassign $result code figures log
-    list [expr {$code != 0}] [systemCount $figures] [regexp -line "^error: .*$pattern" $log]
 }
 
 # BENCH VALUES
@@ -222,7 +153,7 @@ foreach rtx {42.75 45 47.25} {
         set deck [systemDeck eop_none -rtx $rtx]
         lassign [systemShared none_$rtx eop_none -rtx $rtx] code figures
         set hand [systemRingPeriod [systemElements $deck] $rtx]
-        list $code [systemClose [systemValue $figures ring_ns] $hand 0.1]
+        list $code [systemClose [figureValue $figures ring_ns] $hand 0.1]
     } -result {0 1}
 }
 
@@ -256,10 +187,10 @@ test system-padn-step {first padn dip of the SE0-to-J edge against the even and 
     set level [tcl::mathfunc::max {*}[lmap {time value} [systemPwl $deck vtxp 4e-9] {set value}]]
     set hand [systemPadnDip [systemElements $deck] 45 $level 4e-9]
     set result [list $code [expr {$hand < 0}]]
-    foreach value [systemValue $figures us_se0j_n_v] {
+    foreach value [figureValue $figures us_se0j_n_v] {
         lappend result [expr {$value < 0}] [systemClose $value $hand 0.1]
     }
-    lappend result [systemClose [systemValue $figures us_jse0_n_v] $hand 0.1]
+    lappend result [systemClose [figureValue $figures us_jse0_n_v] $hand 0.1]
 } -result {0 1 1 1 1 1 0}
 
 # OVERSHOOT, SECOND SIMULATIONS
@@ -267,7 +198,7 @@ test system-padn-step {first padn dip of the SE0-to-J edge against the even and 
 # so the T-line run takes a 50 ps step.
 proc systemExcess {result} {
     lassign $result code figures
-    set value [systemValue $figures os_v]
+    set value [figureValue $figures os_v]
     if {$code != 0 || ![string is double -strict $value]} {
         return missing
     }
@@ -277,7 +208,7 @@ proc systemExcess {result} {
 test system-overshoot-step {overshoot excess with a 5 ps maximum step} -body {
     set reference [systemExcess [systemShared none_45 eop_none -rtx 45]]
     set deck [systemDeck eop_none -edits {{^(\.tran \S+ \S+ \S+) 20p$} {\1 5p}}]
-    set fine [systemExcess [systemRun overshoot_step $deck]]
+    set fine [systemExcess [runStandin system overshoot_step $deck]]
     list [regexp -all -line {^\.tran \S+ \S+ \S+ 5p$} $deck] [string is double -strict $reference] \
         [systemClose $fine $reference 0.02]
 } -result {1 1 1}
@@ -297,7 +228,7 @@ test system-overshoot-tline {overshoot excess with T elements in place of LTRA} 
     if {$form ne {1 4 0}} {
         return $form
     }
-    set tline [systemExcess [systemRun overshoot_tline $deck]]
+    set tline [systemExcess [runStandin system overshoot_tline $deck]]
     list {*}$form [string is double -strict $reference] [systemClose $tline $reference 0.02]
 } -result {1 4 0 1 1}
 
@@ -305,22 +236,22 @@ test system-overshoot-tline {overshoot excess with T elements in place of LTRA} 
 # At tt with vddio at 3.3 V the deepest forward bias is the NMOS drain
 # junction under the lowest pad undershoot.
 test system-standin-soa {stand-in at tt: no SOA violation, forward bias from the lowest pad voltage} -body {
-    lassign [systemRun standin_tt [systemDeck eop_standin]] code figures log
+    lassign [runStandin system standin_tt [systemDeck eop_standin]] code figures log
     set folder [file join $systemBuild standin_tt]
     set soaLog [file join $folder post.log]
-    set soaCode [systemExec env SIGNOFF_DIR=$folder tclsh tools/soa.tcl >& $soaLog]
-    set soa [systemFigures [systemText $soaLog]]
+    set soaCode [exitCode env SIGNOFF_DIR=$folder tclsh tools/soa.tcl >& $soaLog]
+    set soa [logFigures [readText $soaLog]]
 
     set lows {}
     foreach name {us_v us_jse0_p_v us_jse0_n_v us_kse0_p_v us_kse0_n_v us_se0j_n_v
             dribble_fall_p_v dribble_fall_n_v dribble_rise_n_v} {
-        lappend lows {*}[systemValue $figures $name]
+        lappend lows {*}[figureValue $figures $name]
     }
-    set forward [systemValue $soa soa_forward_mv]
+    set forward [figureValue $soa soa_forward_mv]
     set matched [expr {[string is double -strict $forward] && [llength $lows] == 10
         && [string is double -strict [lindex [lsort -real $lows] 0]]
         && abs($forward + 1000 * [lindex [lsort -real $lows] 0]) <= 2}]
-    list $code [regexp -line {^error:} $log] $soaCode [systemValue $soa soa_violations] $matched
+    list $code [regexp -line {^error:} $log] $soaCode [figureValue $soa soa_violations] $matched
 } -result {0 0 0 0 1}
 
 # RUNS THAT MUST STOP
@@ -339,11 +270,11 @@ proc systemModelLines {} {
 
 test system-padcap-ramp {stand-in pad capacitance from AC against a slow ramp} -body {
     global root
-    set fill [systemText [file join $root build bench pad_fill_standin.spice]]
-    set padcap [split [systemText [file join $root benches system padcap.spice]] \n]
+    set fill [readText [file join $root build bench pad_fill_standin.spice]]
+    set padcap [split [readText [file join $root benches system padcap.spice]] \n]
     set ac [join [list [lindex $padcap 0] {*}[systemModelLines] ".param vdd=1.8 vddio=3.3" \
         $fill {*}[lrange $padcap 1 end]] \n]
-    lassign [systemRun padcap_ac $ac] acCode acFigures
+    lassign [runStandin system padcap_ac $ac] acCode acFigures
 
     set ramp [join [list "* stand-in pad capacitance by ramps" {*}[systemModelLines] $fill {
 xfill pad padn vddio vdd 0 pad_fill_standin
@@ -363,34 +294,34 @@ echo "c_low_pf = $&c_low"
 echo "c_high_pf = $&c_high"
 .endc
 .end}] \n]
-    lassign [systemRun padcap_ramp $ramp] rampCode rampFigures
+    lassign [runStandin system padcap_ramp $ramp] rampCode rampFigures
 
     set result [list $acCode $rampCode]
     foreach name {c_low_pf c_high_pf} {
-        set reference [systemValue $acFigures $name]
+        set reference [figureValue $acFigures $name]
         lappend result [expr {[string is double -strict $reference] && $reference > 0.05}] \
-            [systemClose [systemValue $rampFigures $name] $reference 0.1]
+            [systemClose [figureValue $rampFigures $name] $reference 0.1]
     }
     return $result
 } -result {0 0 1 1 1 1}
 
 test system-no-coupling {the choke without its coupling loses the padn kick} -body {
-    systemStopped [systemRun no_coupling [systemDeck eop_none -drop {^kchoke }]] {under 50 mV}
+    stoppedRun [runStandin system no_coupling [systemDeck eop_none -drop {^kchoke }]] {under 50 mV}
 } -result {1 0 1}
 
 test system-eop-edge-count {the eop deck given the jk stimulus stops before it runs} -body {
     set stimulus [file join build bench system_jk.stim]
-    systemStopped [systemRun eop_jk_stimulus [systemDeck eop_none -stimulus $stimulus]] {not 7}
+    stoppedRun [runStandin system eop_jk_stimulus [systemDeck eop_none -stimulus $stimulus]] {not 7}
 } -result {1 0 1}
 
 test system-jk-edge-count {the jk deck given the eop stimulus stops} -body {
     set stimulus [file join build bench system_eop.stim]
-    lassign [systemRun jk_eop_stimulus [systemDeck jk_none -stimulus $stimulus]] code figures log
-    list [expr {$code != 0}] [systemCount $figures] [regexp -line {^error:} $log]
+    lassign [runStandin system jk_eop_stimulus [systemDeck jk_none -stimulus $stimulus]] code figures log
+    list [expr {$code != 0}] [countFigures $figures] [regexp -line {^error:} $log]
 } -result {1 0 1}
 
 test system-no-padn {a deck without a padn net stops with no figure} -body {
-    systemStopped [systemRun no_padn [systemDeck eop_none -edits {{\mpadn\M} padm}]] {measure failed}
+    stoppedRun [runStandin system no_padn [systemDeck eop_none -edits {{\mpadn\M} padm}]] {measure failed}
 } -result {1 0 1}
 
 # STIMULUS
@@ -403,7 +334,7 @@ proc systemStimulus {kind} {
     file mkdir $folder
     set output [file join $folder $kind.stim]
     file delete $output
-    set code [systemExec tclsh benches/system/stimulus.tcl $kind $output >& [file join $folder $kind.txt]]
+    set code [exitCode tclsh benches/system/stimulus.tcl $kind $output >& [file join $folder $kind.txt]]
     return [list $code $output]
 }
 
@@ -413,7 +344,7 @@ proc systemStimulusCheck {kind sequence slow} {
     if {$code != 0} {
         return "stimulus.tcl exited with $code"
     }
-    set text [systemText $output]
+    set text [readText $output]
     set levels {J {3.3 0} K {0 3.3} SE0 {0 0}}
 
     set edges {}
@@ -573,13 +504,13 @@ proc systemTable {name {change {}}} {
     if {$change ne {}} {
         apply [list runs $change] $runs
     }
-    set code [systemExec tclsh benches/system/table.tcl $runs > [file join $folder table.md] \
+    set code [exitCode tclsh benches/system/table.tcl $runs > [file join $folder table.md] \
         2> [file join $folder table.err]]
-    return [list $code [systemText [file join $folder table.md]] [systemText [file join $folder table.err]]]
+    return [list $code [readText [file join $folder table.md]] [readText [file join $folder table.err]]]
 }
 
 proc systemEdit {path pattern replacement} {
-    set text [systemText $path]
+    set text [readText $path]
     if {[regsub -line $pattern $text $replacement text] != 1} {
         error "$pattern is not in $path exactly once"
     }

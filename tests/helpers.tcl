@@ -43,8 +43,8 @@ proc standinBench {benchNetlist standins cellPattern params {dropPattern {}}} {
     return [join $deck \n]
 }
 
-# Runs one deck in build/test/SUITE/NAME and returns its exit code, its
-# figures as a dictionary of value lists, and its log.
+# Runs one deck as run.sp in build/test/SUITE/NAME and returns its exit
+# code, its figures as a dictionary of value lists, and its log.
 proc runStandin {suite name deck} {
     global root
     set folder [file join $root build test $suite $name]
@@ -53,33 +53,61 @@ proc runStandin {suite name deck} {
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
     close $channel
-    set channel [open [file join $folder bench.spice] w]
+    set channel [open [file join $folder run.sp] w]
     puts $channel $deck
     close $channel
 
     set here [pwd]
     cd $folder
-    set code 0
-    if {[catch {exec ngspice -b bench.spice >& run.log} message options]} {
+    set code [exitCode ngspice -b run.sp >& run.log]
+    cd $here
+    set log [readText [file join $folder run.log]]
+    return [list $code [logFigures $log] $log]
+}
+
+# RUNS AND FIGURES
+
+proc readText {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The exit code of a command, or -1 when it could not be run at all
+proc exitCode {args} {
+    if {[catch {exec {*}$args} message options]} {
         set status [dict get $options -errorcode]
         if {[lindex $status 0] eq "CHILDSTATUS"} {
-            set code [lindex $status 2]
-        } else {
-            set code -1
+            return [lindex $status 2]
         }
+        return -1
     }
-    cd $here
+    return 0
+}
 
-    set channel [open [file join $folder run.log]]
-    set log [read $channel]
-    close $channel
+# Every "name = number" line of a log, as a dictionary of value lists
+proc logFigures {log} {
     set figures [dict create]
     foreach line [split $log \n] {
         if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> figure value]} {
             dict lappend figures $figure $value
         }
     }
-    return [list $code $figures $log]
+    return $figures
+}
+
+proc figureValue {figures name} {
+    if {![dict exists $figures $name]} {
+        return missing
+    }
+    return [dict get $figures $name]
+}
+
+# A run that must stop: non-zero exit, no figure and an error line
+proc stoppedRun {result pattern} {
+    lassign $result code figures log
+    list [expr {$code != 0}] [countFigures $figures] [regexp -line "^error: .*$pattern" $log]
 }
 
 proc near {value target tolerance} {

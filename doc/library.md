@@ -167,7 +167,7 @@ Each unit is its own PDK device, drawn with `guard 0`. The nmos form sits in one
 
 The ports are iref, vcasc, iout and the rail (vddio or vss), in that order. iref, vcasc and the rail are labelled on metal1 and iout on metal2. In both examples the signal ports lie inside the closed metal1 of the ring, so a cell above reaches them from above with vias. The small example's cascode is 4 um long. With a 2 um cascode the output current rose with headroom near the top of the range, by 6.4% at ff_hot_high with 3.56 V of headroom in a scratch run (not kept). We attribute the rise to impact ionisation in the cascode, which was not simulated separately. At 4 um it is gone.
 
-Both mirror cells are extracted with wiring resistance (`parasitics = "rc"` in signoff/primitives.toml), because the large example carries 1 mA along its rail strap. The reference columns sit in the middle, furthest from the ring ties, and the strap resistance raises the large example's error by 0.09 to 0.14 points against a capacitance-only extraction of the same layout.
+Both mirror cells are extracted with wiring resistance (`parasitics = "rc"` in signoff/primitives.toml), because the large example carries 1 mA along its rail strap. The reference columns sit in the middle, furthest from the ring ties, and the strap resistance raises the large example's error by 0.09 to 0.14 points. That comparison is the run of the sign-off section against the same command at the same commit with the two `[[cell]]` entries removed, so that wiring capacitance alone is extracted.
 
 ### Testbench
 
