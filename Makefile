@@ -11,12 +11,13 @@ XSCHEM_VARS :=
 
 CELLS := ratioed_inverter_small ratioed_inverter_large \
 	ptap_ring_small ptap_ring_large nwell_ring_small nwell_ring_large \
-	centroid_pair_small centroid_pair_large cascode_mirror_small cascode_mirror_large
-BENCHES := ratioed pair mirror
+	centroid_pair_small centroid_pair_large cascode_mirror_small cascode_mirror_large \
+	mim_array_small mim_array_large trim_string_small trim_string_large
+BENCHES := ratioed pair mirror trim mim
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all layouts netlists benches system figures bench plots tests test signoff clean
+.PHONY: all layouts netlists benches system figures bench plots trim-plot tests test signoff clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists benches figures
@@ -114,6 +115,21 @@ plots: system
 		sed 's/Helvetica/DejaVu Sans/g' build/plots/$$plot.svg > build/plots/$$plot.fixed.svg && \
 		rsvg-convert -b white -o doc/plots/$$plot.png build/plots/$$plot.fixed.svg || exit 1; \
 	done
+
+# TRIM STRING PLOT
+# Resistance against code of both extracted strings at the three corners.
+TRIM_CORNERS := tt ss_cold_low ff_hot_high
+
+trim-plot: layouts netlists build/bench/trim_tb.spice
+	@rm -rf build/trim_plot
+	for corner in $(TRIM_CORNERS); do \
+		signoff sim signoff/primitives.toml trim --corner $$corner || exit 1; \
+		mkdir -p build/trim_plot/$$corner; \
+		cp build/signoff/primitives.sim.trim/spec/trim/$$corner/trim_codes.txt build/trim_plot/$$corner/ || exit 1; \
+	done
+	@mkdir -p doc/plots
+	tclsh tools/trim_plot.tcl build/trim_plot doc/plots/trim_codes.svg \
+		"make trim-plot (signoff sim signoff/primitives.toml trim, extracted strings, 1 uA) at commit $$(git rev-parse --short HEAD)"
 
 # FIGURES AT TT
 figures: layouts netlists benches

@@ -12,4 +12,8 @@ set examples {
     centroid_pair_large {centroid_pair {w 6 l 3 nf 1 units_a 4 units_b 4 rows 2}}
     cascode_mirror_small {cascode_mirror {form pmos ratio 4 ref_units 1 rows 1 w 2 l 2 nf 1 cw 2 cl 4}}
     cascode_mirror_large {cascode_mirror {form nmos ratio 20 ref_units 2 rows 2 w 4 l 1 nf 1}}
+    mim_array_small {mim_array {unit 5 cols 4 rows 2 groups 2}}
+    mim_array_large {mim_array {unit 8 cols 4 rows 4 groups 4}}
+    trim_string_small {trim_string {form nmos w 0.69 l 2 head 40 sw_w 1.5 sw_l 0.5 rows 3}}
+    trim_string_large {trim_string {form pmos w 1.41 l 8 head 40 sw_w 3 sw_l 0.5 rows 3}}
 }

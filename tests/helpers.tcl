@@ -1,6 +1,6 @@
 # STAND-IN DECKS
 # A bench netlist with its own copies of the cells dropped, as signoff drops
-# them, and stand-ins, parameters and the tt FET models added in their place.
+# them, and stand-ins, parameters and the nominal models added in their place.
 # With no stand-in file and a pattern that names no cell, the bench keeps
 # the schematic cells that xschem netlisted into it.
 
@@ -13,9 +13,11 @@ proc standinBench {benchNetlist standins cellPattern params {dropPattern {}}} {
 
     set deck [list [lindex $lines 0] \
         ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    foreach model {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet} {
+    foreach model {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet
+            models_resistors models_capacitors} {
         lappend deck ".include [file join $modelFolder continuous $model.spice]"
     }
+    lappend deck ".include [file join $modelFolder rescap res_typical__cap_typical.spice]"
     dict for {name value} $params {
         lappend deck ".param $name=$value"
     }

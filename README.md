@@ -11,6 +11,8 @@ The guard is built from a library of Magic primitives. Each generator in lib/ is
 | nwell_ring | nwell_ring_small, nwell_ring_large | built, DRC, LVS and PEX |
 | centroid_pair | centroid_pair_small (ABBA), centroid_pair_large (ABBA over BAAB) | built, DRC, LVS, PEX and mismatch bench |
 | cascode_mirror | cascode_mirror_small (PMOS, 1:4), cascode_mirror_large (NMOS, 1:20 in two rows) | built, DRC, LVS, PEX and bench |
+| mim_array | mim_array_small (two groups of four 5 um units), mim_array_large (four groups of four 8 um units) | built, DRC, LVS, PEX and mismatch bench |
+| trim_string | trim_string_small (NMOS switches, 0.69 um units), trim_string_large (PMOS switches, 1.41 um units) | built, DRC, LVS, PEX and bench |
 
 The system testbench (benches/system/) reproduces the choke's kick at the pads with no guard. It holds the far-end TX, the traces, the connector, the choke and the RX of the plan, and a slot at the pads that takes either nothing or a stand-in of the pad-facing leg devices held off. doc/bench.md has its disabled figures at the three CI corners.
 
@@ -18,10 +20,11 @@ The other generators and the guard are not built yet. signoff/pending lists ever
 
 ## Use
 
-    make          # draw every layout, netlist every schematic, print the library's and the testbench's figures at tt
-    make test     # the project's own tests, then sign-off of the library
-    make bench    # the disabled testbench at the three CI corners, both rise times and three TX resistances
-    make plots    # pad waveforms for doc/bench.md (needs rsvg-convert from Debian's librsvg2-bin)
+    make           # draw every layout, netlist every schematic, print the library's and the testbench's figures at tt
+    make test      # the project's own tests, then sign-off of the library
+    make bench     # the disabled testbench at the three CI corners, both rise times and three TX resistances
+    make plots     # pad waveforms for doc/bench.md (needs rsvg-convert from Debian's librsvg2-bin)
+    make trim-plot # resistance against code of both trim strings at the three corners, for doc/library.md
 
 Everything is built into build/. Figures of the library and the run that made each are in doc/library.md, the testbench's in doc/bench.md, and CI times in doc/ci.md.
 
