@@ -1,27 +1,32 @@
 # CI time
 
-CI runs `bash .ci/run` from a fresh clone. It builds the ten library layouts and their netlists, netlists the three library testbenches and the system testbench, runs the tcltest suite and then `signoff run signoff/primitives.toml`.
+CI runs `bash .ci/run` from a fresh clone. It builds the fourteen library layouts and their netlists, netlists the five library testbenches and the system testbench, runs the tcltest suite and then `signoff run signoff/primitives.toml`.
 
-Both runs below were made at commit f353b59 on this machine (8 cores, AMD EPYC), from a fresh clone with an empty HOME. The two-CPU run was started as `taskset -c 0,1 bash .ci/run`, so every process it started was held to two cores. Both ended with "110 passed, 0 failed".
+Both runs below were made at commit c3fbdc1 on this machine (8 cores, AMD EPYC), from a fresh clone with an empty HOME. The two-CPU run was started as `taskset -c 0,1 bash .ci/run`, so every process it started was held to two cores. Both ended with "127 passed, 0 failed".
 
 | Run | Wall time | CPU time (user + sys) |
 | --- | --- | --- |
-| 8 cores | 36.4 s | 87.9 s |
-| 2 CPUs | 52.0 s | 82.2 s |
+| 8 cores | 57.5 s | 182.6 s |
+| 2 CPUs | 100.5 s | 171.2 s |
 
 Time of each signoff check, as signoff printed it:
 
 | Check | 8 cores | 2 CPUs |
 | --- | --- | --- |
 | lock | not applicable, signoff found no locked folder beside the clone | the same |
-| drc (10 cells, Magic and KLayout) | 5 s | 6 s |
-| lvs (10 cells) | 1 s | 5 s |
-| pex (10 cells, the two mirrors with wiring resistance) | 3 s | 6 s |
-| spec (ratioed and mirror testbenches at 3 corners, pair testbench at 40 samples) | 15 s | 32 s |
+| drc (14 cells, Magic and KLayout) | 8 s | 8 s |
+| lvs (14 cells) | 2 s | 10 s |
+| pex (14 cells, the mirrors and trim strings with wiring resistance) | 5 s | 13 s |
+| spec (ratioed, mirror and trim testbenches at 3 corners, pair and mim testbenches at 40 samples) | 28 s | 73 s |
 
-The build before signoff (ten Magic runs and the xschem runs) and the 107 test cases take the rest.
+The build before signoff (fourteen Magic runs and the xschem runs) and the 124 test cases take the rest.
 
-At commit 19f6024, with six cells, one library testbench and 91 test cases, the same runs took 23.5 s (36.3 s of CPU) on 8 cores and 22.0 s (28.9 s) on two CPUs.
+Earlier runs of the same kind:
+
+| Commit | Cells | Library testbenches | Test cases | 8 cores, wall (CPU) | 2 CPUs, wall (CPU) |
+| --- | --- | --- | --- | --- | --- |
+| 19f6024 | 6 | 1 | 91 | 23.5 s (36.3 s) | 22.0 s (28.9 s) |
+| f353b59 | 10 | 3 | 107 | 36.4 s (87.9 s) | 52.0 s (82.2 s) |
 
 ## System testbench
 
@@ -36,4 +41,4 @@ The system testbench is not run by signoff in CI. Its decks were timed at tt wit
 
 The SOA post script adds 0.25 s to an eop run and 0.9 s to a jk run. The whole `make bench` (72 runs) took 37.8 s of wall time and 168 s of CPU on 8 cores. The plan expects the extracted guard at 1 to 2 minutes per eop transient, so the stand-in's second says nothing yet about the guard's own cost.
 
-Against the plan's budget of about 100 CPU minutes, CI so far takes under two CPU minutes.
+Against the plan's budget of about 100 CPU minutes, CI so far takes about three CPU minutes.

@@ -2,9 +2,9 @@
 
 Every cell of the library is drawn by a Magic Tcl generator in lib/ from the PDK's device generators (magic::gencell) and its own wiring, rings and labels. The PDK devices are instanced from $PDK_ROOT at build time and nothing of the PDK is copied into the repository. `make layouts` draws each example in its own folder under build/mag/ and writes build/gds/CELL.gds, and `make netlists` netlists the xschem schematics in cells/. Ports are labelled on metal (metal1, or metal2 where a strap carries the net) in the top cell of every example.
 
-Five of the nine generators exist so far. The others are listed in signoff/pending.
+Seven of the nine generators exist so far. The others are listed in signoff/pending.
 
-The sizes below are the bounding boxes of build/gds/CELL.gds and the areas are signoff's CELL.area_um2. For the ratioed inverter and the rings they are from `make layouts` and `signoff run signoff/primitives.toml` at commit 6983542, and for the centroid pair and the cascode mirror from the run in the sign-off section. Since commit 6983542 the generators have changed only in comments (commit 0ada357) and in code structure (commit 230df30), and an XOR of every layer of the six layouts built at those two commits found no differing shape. That XOR was not repeated for later commits.
+The sizes below are the bounding boxes of build/gds/CELL.gds and the areas are signoff's CELL.area_um2. For the ratioed inverter and the rings they are from `make layouts` and `signoff run signoff/primitives.toml` at commit 6983542, for the centroid pair and the cascode mirror from the run in the sign-off section at commit f353b59, and for the MIM array and the trim string from the run at commit c3fbdc1. Since commit 6983542 the generators have changed only in comments (commit 0ada357) and in code structure (commit 230df30), and an XOR of every layer of the six layouts built at those two commits found no differing shape. That XOR was not repeated for later commits.
 
 ## Ratioed inverter
 
@@ -206,8 +206,159 @@ Each output column is a cascode over a mirror unit, with resistance ro2 + ro4 + 
 
 The case fails beyond 10%. The body transconductance alone is about a fifth of the cascode's gain (gmbs is 3.07 uS against a gm of 11.4 uS for the small cascode), so a formula without it, or with the wrong number of columns, would fail the case.
 
+## MIM array
+
+An array of cap_mim_m3_1 units for the RC time base and its replica. Every unit is its own PDK device of side `unit`, and a ring of dummy units one unit wide surrounds the active array. The bottom plates (metal3) of all units, dummies included, form the port bot, and the top plates of each group are wired in metal4 to their own port. Every dummy has both plates on bot. The groups are placed common-centroid: two groups as ABBA over BAAB, and four groups as ABBA, CDDC, CDDC, ABBA from the top, so that each quadrant holds each group once. A count that cannot be split into equal groups with coincident centroids stops the generator with an error.
+
+All units face the same way, so every top plate has the same neighbours whatever its group. A row reaches the metal4 tracks of its two groups in the channels above and below it, with a bot track between them, and every track runs the full width to metal3 spines on both sides, where bot spines sit between the group spines. The wiring of each group is therefore alike. An earlier version with the left half mirrored gave the four groups of the large example 46.0, 40.6, 37.7 and 39.1 fF of wiring to bot, because the outer columns saw a contact strip and the inner ones another group's plate.
+
+| Parameter | Default | Meaning |
+| --- | --- | --- |
+| unit | 5 | side of a square unit (um) |
+| cols, rows | 4, 2 | active array, without the dummy ring |
+| groups | 2 | groups of equal size, 2 or more |
+| track, space | 0.4, 0.6 | metal4 and metal3 track width and spacing (um) |
+
+| Example | Pattern | Unit | Units per group | Size (um) | Area (um2) |
+| --- | --- | --- | --- | --- | --- |
+| mim_array_small | ABBA over BAAB | 5 x 5 | 4 | 51.66 x 32.04 | 1655.2 |
+| mim_array_large | ABBA, CDDC, CDDC, ABBA | 8 x 8 | 4 | 77.66 x 67.80 | 5265.3 |
+
+The ports are the groups in order (ca, cb for the small example, ca to cd for the large one) and then bot. Groups are labelled on metal4 and bot on metal3. The extracted wiring adds 105.1 fF to the small example and 368.4 fF to the large one, and each group net sees 33.94 to 33.95 fF (small) or 65.98 to 66.05 fF (large) of it towards bot. Part of that is the unit itself: a lone 5 um unit extracts 2.61 fF from its top plate to bot.
+
+### Testbench
+
+The testbench (benches/mim/) drives every top plate of both examples with the same 1 V test signal at 1 MHz and holds bot at ground. Each group's capacitance is the imaginary part of its source current over 2 pi f. Since the top plates move together, the coupling between groups carries no current, and each source sees its own group with its wiring to bot and to the substrate.
+
+| Figure | Definition |
+| --- | --- |
+| mim.ratio_err_pct | 100 (C(ca) / C(cb) - 1) of the small example |
+| mim.ratio_err_large_pct | the same for the large example |
+| mim.spread_large_pct | 100 (greatest - least) / mean over the four groups of the large example |
+| mim.c_ff_EXAMPLE_GROUP | capacitance of each group (fF) |
+
+mim.ratio_err_pct is the small example's alone, because a mismatch statistic takes one value from each sample. The deck stops with an error when a group shows no capacitance.
+
+### Figures
+
+The nominal figures are from `signoff sim signoff/primitives.toml mim --corner CORNER --samples 0` on the extracted netlists, and the mismatch figures from the same command at tt without `--samples`, which runs the 40 samples of the stretch row mim_matching. All were made at commit c3fbdc1.
+
+| Figure | tt | ss_cold_low | ff_hot_high |
+| --- | --- | --- | --- |
+| small, ca and cb (fF) | 247.68, 247.70 | 280.89, 280.91 | 217.44, 217.46 |
+| large, ca to cd (fF) | 601.03, 601.02, 601.02, 601.09 | 676.03, 676.02, 676.02, 676.09 | 531.62, 531.61, 531.60, 531.68 |
+| small, ratio error (%) | -0.006 | -0.005 | -0.007 |
+| large, spread (%) | 0.012 | 0.011 | 0.014 |
+
+| Mismatch at tt, 40 samples | small | large |
+| --- | --- | --- |
+| sigma of the ratio error (%) | 0.0558 | 0.0318 |
+| 3 sigma (%) | 0.167 | 0.095 |
+
+The stretch row mim_matching (at most 0.5%) is met by the small example. signoff places its 3 sigma about the sample mean of -0.023%, from -0.190% to +0.145%, and judges 0.145%. The wiring adds the same capacitance to every group to within 0.02 fF in the small example and 0.07 fF in the large one, so the systematic error is a few thousandths of a percent. The corners move every group together by +13% and -12%, which is the MIM spread that the trim must absorb.
+
+### Hand calculation
+
+The PDK's combined model gives a unit 2 fF/um2 over a plate grown by 0.15 um on each side, so a group of four holds 8 (unit + 0.15)^2 fF, which is 212.18 fF at 5 um and 531.38 fF at 8 um. The case mim-hand of tests/mim.test runs the testbench on the schematic at tt and finds 212.18 fF and 531.38 fF, within 1 fF. The extracted groups hold 16.7% (small) and 13.1% (large) more, which is their wiring.
+
+The model's mismatch term is 0.47% / sqrt(A) for a unit of plate area A in um2. A group of four averages four units, the ratio of two groups adds two groups' variances, and the wiring dilutes the result by the ratio of device to total capacitance:
+
+sigma = sqrt(2) x 0.47% / sqrt(4 A) x C(devices) / C(total)
+
+which gives 0.0552% for the small example (A = 26.5 um2, 212.2 of 247.7 fF) and 0.0360% for the large one (A = 66.4 um2, 531.4 of 601.0 fF), against 0.0558% and 0.0318% from 40 samples, whose standard error is about 11%.
+
+## Trim string
+
+A res_high_po string with a 6-bit binary trim, the resistor of the guard's RC time base and of its bias. From port b upwards the string holds the bit-0 segment (one unit), the segments of bits 1 to 5 (2 to 32 units) and a fixed head of `head` units up to port a. Every unit is its own PDK device of width class w and length l, with its body on vss. A code bit tk that is high opens the switch across its segment, so the resistance rises with the code.
+
+The switch of bit k is 2^(5-k) unit transistors in parallel, so bit 0 has 32 and bit 5 has one. A shorted segment then leaves a switch resistance in the same proportion as its own resistance, and every code step is one unit less one bit-0 switch. The switches only move the end points, code 0 by 63 bit-0 switches. With six equal switches the step into code 32 would instead grow by four switch resistances, so holding it within 0.13 LSB would take six switches as wide as the present bit-0 switch, three times the total width. The unit transistors are single fingers in the schematic, because the PDK's g5v0d10v5 models fail their parameter check at several widths with nf > 1 (W = 1 um with nf = 16, W = 1.5 um with nf = 4). In the layout each bit is one multi-finger PDK device, which Magic extracts as separate fingers.
+
+The switches sit on the side of the string where b is held at a rail, where their gate drive is full:
+
+- nmos form. The switches are nfet_g5v0d10v5 with b at vss. Each is driven by its own inverter on vddio (nfet_g5v0d10v5 W = 1, pfet_g5v0d10v5 W = 2, L = 0.5) from tk.
+- pmos form. The switches are pfet_g5v0d10v5 in an n-well on vddio with b at vddio, and tk drives their gates directly.
+
+The resistors sit in rows, joined in series as a serpentine, with a dummy unit at each end of every row and both terminals of every dummy on vss. One p-tap ring on vss surrounds the bank. Below it a channel of seven metal2 tracks carries the segment joints down to the switch row, where the bits sit from 0 on the left to 5 on the right.
+
+| Parameter | Default | Meaning |
+| --- | --- | --- |
+| form | nmos | nmos (switches to b at vss, with inverters) or pmos (switches to b at vddio) |
+| w, l | 0.69, 2 | unit width class (0.35, 0.69, 1.41, 2.85 or 5.73) and length (um), l at least 0.51 |
+| head | 40 | fixed units between the bit-5 segment and a |
+| sw_w, sw_l | 1.5, 0.5 | unit switch width and length (um), sw_w at least 1.1 |
+| rows | 3 | rows of the resistor bank |
+| ring, margin, bus | 0.6, 0.8, 1.5 | tap ring width, its space to the devices, and channel track width (um) |
+
+| Example | Form | Unit | Switch unit | Dummies | Size (um) | Area (um2) |
+| --- | --- | --- | --- | --- | --- | --- |
+| trim_string_small | nmos | 0.69 x 2 | W = 1.5, L = 0.5 | 8 | 59.33 x 47.56 | 2821.7 |
+| trim_string_large | pmos | 1.41 x 8 | W = 3, L = 0.5 | 8 | 72.62 x 60.84 | 4418.2 |
+
+Both examples hold 103 string units in three rows of 35 slots. The ports are a, b, t0 to t5, vddio and vss, in that order. a is labelled on metal1 at the last unit, b on its metal2 track, t0 to t5 on metal3 below the switch row, and the rails on their tap rings. Both cells are extracted with wiring resistance (`parasitics = "rc"` in signoff/primitives.toml), because the joints of the small example's bits 1 to 4 lie 15 to 35 um from their switches and add 8 to 19 ohm that does not scale with the bit.
+
+### Testbench
+
+The testbench (benches/trim/) places each example twice, once for each test current. The code is decoded from a swept source by six behavioural sources at vdd, as trim[5:0] enters the guard, and six level shifters in the testbench (an inverter of nfet_01v8 and pfet_01v8 on vdd, and a cross-coupled pair of pfet_g5v0d10v5 W = 1 over nfet_g5v0d10v5 W = 4, L = 0.5 on vddio) bring it to vddio. One DC sweep visits the 64 codes. The small example takes its test current into a with b at vss, and the large one gives it up from a with b at vddio. The currents are 1 uA, and the current that puts about 0.9 V across the code-63 string at tt (6 uA for the small example, 4 uA for the large one). A step at 1 uA is about 1.5 mV on a node near vddio, finer than ngspice's default tolerance of 1e-3 of a node voltage, so the deck sets reltol to 1e-6.
+
+| Figure | Definition |
+| --- | --- |
+| trim.dnl_lsb | the largest of abs(step / abs(LSB) - 1) over the 63 steps, where LSB = (R(63) - R(0)) / 63 |
+| trim.span_pct | 100 (R(63) - R(0)) / R(32) |
+
+Both are printed for every example at both currents, small before large and 1 uA first, so that the rows judge all four. A string that falls with the code reads about 2 LSB and a negative span, and a non-monotonic step reads more than 1 LSB. The names dnl_lsb_EXAMPLE_CURRENT, span_pct_EXAMPLE_CURRENT, r0_, r32_ and r63_EXAMPLE_kohm and lsb_EXAMPLE_ohm carry single cases. The deck stops with an error when the sweep does not hold 64 points from code 0 to code 63, when a string cannot be read, or when it does not change from code 0 to code 63.
+
+### Figures
+
+The figures are from the extracted netlists (resistance and capacitance), made by `make trim-plot` at commit c3fbdc1, which runs `signoff sim signoff/primitives.toml trim --corner CORNER` at each corner.
+
+| Figure | Example | Current | tt | ss_cold_low | ff_hot_high |
+| --- | --- | --- | --- | --- | --- |
+| step error (LSB) | small | 1 uA | 0.012 | 0.011 | 0.013 |
+| step error (LSB) | small | 6 uA | 0.079 | 0.094 | 0.077 |
+| step error (LSB) | large | 1 uA | 0.058 | 0.064 | 0.056 |
+| step error (LSB) | large | 4 uA | 0.157 | 0.200 | 0.138 |
+| span (%) | small | 1 uA | 83.35 | 83.99 | 82.24 |
+| span (%) | large | 1 uA | 82.73 | 83.23 | 82.04 |
+| R(0), R(32), R(63) (kohm) | small | 1 uA | 63.21, 109.62, 154.57 | 68.52, 119.51, 168.89 | 58.44, 100.38, 140.99 |
+| R(0), R(32), R(63) (kohm) | large | 1 uA | 90.70, 156.38, 220.07 | 99.05, 171.53, 241.80 | 83.18, 142.54, 200.12 |
+| LSB (ohm) | small | 1 uA | 1450.2 | 1593.2 | 1310.3 |
+| LSB (ohm) | large | 1 uA | 2053.6 | 2265.9 | 1856.2 |
+
+The binding rows trim_dnl (at most 0.5 LSB) and trim_span (at least 60%) are met at the three corners, with a worst step error of 0.200 LSB and a least span of 82.03%. The step error grows with the test current. We attribute this to the switches of the higher bits, which sit higher on the string and see less gate drive, but that was not simulated separately. Around code 32 the small string reaches from 0.577 to 1.410 of R(32) at tt, which covers the 0.74 to 1.35 of nominal that the RC product spans across the corners.
+
+![Resistance against code](plots/trim_codes.svg)
+
+The plot is drawn by `make trim-plot` (tools/trim_plot.tcl) from the runs above, at 1 uA.
+
+### Hand calculation
+
+One unit of the PDK's nominal combined model is a head of 345.83 ohm/sq over a width of w - 0.001 + 0.1558 um and one square, in series with a body of 325 ohm/sq over l + 0.247 by w - 0.001 um, whose tc1 of 0.514e-3 from 30 C lowers it by 0.15% at 27 C. That is 1467.6 ohm for the small unit and 2120.3 ohm for the large one. Code 63 holds resistors alone, 103 units, and code c holds 40 + c units and the switches of the shorted bits. The case trim-hand of tests/trim.test runs the testbench on the schematic at tt:
+
+| Code | Small, by hand (kohm) | Small, simulated (kohm) | Large, by hand (kohm) | Large, simulated (kohm) |
+| --- | --- | --- | --- | --- |
+| 0 | 58.71 | 61.67 | 84.81 | 89.64 |
+| 32 | 105.67 | 107.13 | 152.66 | 155.04 |
+| 63 | 151.17 | 151.17 | 218.39 | 218.40 |
+
+The hand value leaves the switches out, so codes 0 and 32 lie above it by 63 and 31 bit-0 switches. The difference at code 0 gives a bit-0 switch of 47.0 ohm (32 NMOS fingers) and 76.6 ohm (32 PMOS fingers). The case fails beyond 0.5% at code 63, 3% at code 32 and 8% at code 0. The extracted strings hold 2.2% and 0.8% more at code 63 (154.57 and 220.07 kohm), which is 33 ohm and 16 ohm for each unit, the contact heads and joints between a unit's body and its metal1.
+
+### Mismatch
+
+The trim rows are judged at the corners without mismatch. We ran 300 samples on the schematic with `signoff sim signoff/primitives.toml trim --corner tt --samples 300 --schematic` at commit c3fbdc1 to see what the string does with mismatch. The step error is then set by the largest carry, where the 32-unit segment replaces the 31 units of bits 0 to 4 and 63 unit errors add up.
+
+| Example | Current | Mean (LSB) | Sigma (LSB) | Greatest (LSB) | Samples over 0.5 LSB |
+| --- | --- | --- | --- | --- | --- |
+| small | 1 uA | 0.211 | 0.103 | 0.701 | 5 of 300 |
+| small | 6 uA | 0.220 | 0.102 | 0.550 | 4 of 300 |
+| large | 1 uA | 0.068 | 0.034 | 0.189 | 0 |
+| large | 4 uA | 0.131 | 0.056 | 0.335 | 0 |
+
+The model's mismatch is 2.06% / sqrt(w l) of the body and 6.3% / sqrt(w) of the head. For one unit this is 36 ohm (2.5%) in the small example and 16.5 ohm (0.78%) in the large one, and over 63 units, leaving the switches out, the step into code 32 varies by 0.20 LSB and 0.064 LSB (one sigma). This agrees with the greatest step errors above. The small unit is therefore too small for a string that must hold 0.5 LSB in every sample, and the guard's string should use units of the large example's size or larger.
+
 ## Sign-off
 
 `signoff run signoff/primitives.toml` at commit 6983542 passed drc, lvs and pex for the first six examples (Magic and KLayout DRC, Magic extraction matched by netgen).
 
 At commit f353b59 the same command passed drc, lvs and pex for all ten examples, and the spec check met the binding row mirror_ratio and the stretch row pair_offset. The spec check is open only on rows whose cells are not built yet (trim_dnl, trim_span, delta_vbe), and the stretch row detector_trip is missed as described above.
+
+At commit c3fbdc1 the same command passed drc, lvs and pex for all fourteen examples (on a clean clone with an empty HOME, through `.ci/run`), and the spec check met the binding rows mirror_ratio, trim_dnl and trim_span and the stretch rows pair_offset and mim_matching. The spec check is open only on delta_vbe, whose cells are not built yet.
