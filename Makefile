@@ -117,7 +117,8 @@ plots: system
 	done
 
 # TRIM STRING PLOT
-# Resistance against code of both extracted strings at the three corners.
+# Resistance against code of both extracted strings at the three corners,
+# drawn like the plots above.
 TRIM_CORNERS := tt ss_cold_low ff_hot_high
 
 trim-plot: layouts netlists build/bench/trim_tb.spice
@@ -125,11 +126,13 @@ trim-plot: layouts netlists build/bench/trim_tb.spice
 	for corner in $(TRIM_CORNERS); do \
 		signoff sim signoff/primitives.toml trim --corner $$corner || exit 1; \
 		mkdir -p build/trim_plot/$$corner; \
-		cp build/signoff/primitives.sim.trim/spec/trim/$$corner/trim_codes.txt build/trim_plot/$$corner/ || exit 1; \
+		cp build/signoff/primitives.sim.trim/spec/trim/$$corner/trim_codes.raw build/trim_plot/$$corner/ || exit 1; \
 	done
 	@mkdir -p doc/plots
-	tclsh tools/trim_plot.tcl build/trim_plot doc/plots/trim_codes.svg \
-		"make trim-plot (signoff sim signoff/primitives.toml trim, extracted strings, 1 uA) at commit $$(git rev-parse --short HEAD)"
+	cd build/trim_plot && { ngspice -b $(CURDIR)/benches/trim/plots.spice > plots.log 2>&1 || true; }
+	@! grep -H -E 'No such file|no data read|no such vector|not defined' build/trim_plot/plots.log
+	sed 's/Helvetica/DejaVu Sans/g' build/trim_plot/trim_codes.svg > build/trim_plot/trim_codes.fixed.svg
+	rsvg-convert -b white -o doc/plots/trim_codes.png build/trim_plot/trim_codes.fixed.svg
 
 # FIGURES AT TT
 figures: layouts netlists benches

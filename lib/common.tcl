@@ -38,13 +38,18 @@ proc via2_at {x y} {
 # saved .mag, because the generator shifts the device when gate contacts sit
 # on one side only. The cell is then placed with its origin at a known point.
 
-proc kit_device {device params} {
+proc kit_cell {device params} {
     box 0um 0um 0um 0um
     magic::gencell sky130::sky130_fd_pr__$device kit_scratch {*}$params
     set def [instance list celldef kit_scratch]
     select cell kit_scratch
     delete
     writeall force $def
+    return $def
+}
+
+proc kit_device {device params} {
+    set def [kit_cell $device $params]
     return [list $def [mag_geometry $def.mag]]
 }
 
@@ -53,34 +58,46 @@ proc kit_place {def inst x y} {
     identify $inst
 }
 
-proc mag_geometry {file} {
+# RECTANGLES OF A SAVED CELL
+# Every rect of a .mag in microns, listed by layer in the file's order.
+# checkpaint is left out.
+
+proc mag_rects {file} {
     set channel [open $file r]
     set text [read $channel]
     close $channel
 
     set layer ""
-    set columns {}
-    set gates {}
-    set ring {}
-    set bbox {1e9 1e9 -1e9 -1e9}
+    set rects [dict create]
     foreach line [split $text \n] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} {
             continue
         }
-        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+        if {$layer eq "checkpaint"
+            || ![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
             continue
         }
-        set r [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
-        if {$layer eq "checkpaint"} {
-            continue
-        }
-        lassign $bbox bx1 by1 bx2 by2
-        set bbox [list [expr {min($bx1, [lindex $r 0])}] [expr {min($by1, [lindex $r 1])}] \
-                       [expr {max($bx2, [lindex $r 2])}] [expr {max($by2, [lindex $r 3])}]]
-        switch -regexp -- $layer {
-            {subdiffcont$} { lappend ring $r }
-            {diffc$} { lappend columns $r }
-            {^polycont$} { lappend gates $r }
+        dict lappend rects $layer [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
+                                        [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+    }
+    return $rects
+}
+
+proc mag_geometry {file} {
+    set columns {}
+    set gates {}
+    set ring {}
+    set bbox {1e9 1e9 -1e9 -1e9}
+    dict for {layer rects} [mag_rects $file] {
+        foreach r $rects {
+            lassign $bbox bx1 by1 bx2 by2
+            set bbox [list [expr {min($bx1, [lindex $r 0])}] [expr {min($by1, [lindex $r 1])}] \
+                           [expr {max($bx2, [lindex $r 2])}] [expr {max($by2, [lindex $r 3])}]]
+            switch -regexp -- $layer {
+                {subdiffcont$} { lappend ring $r }
+                {diffc$} { lappend columns $r }
+                {^polycont$} { lappend gates $r }
+            }
         }
     }
     if {[llength $columns] == 0 || [llength $gates] == 0} {

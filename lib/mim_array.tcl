@@ -339,30 +339,15 @@ proc mim_slot {slots net y side} {
 # contacts, and the metal3 bottom plate.
 
 proc mim_unit {unit} {
-    box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 kit_scratch w $unit l $unit
-    set def [instance list celldef kit_scratch]
-    select cell kit_scratch
-    delete
-    writeall force $def
+    set def [kit_cell cap_mim_m3_1 [list w $unit l $unit]]
     return [list $def [mim_geometry $def.mag]]
 }
 
 proc mim_geometry {file} {
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-
-    set layer ""
-    set layers {mimcap {} mimcapcontact {} metal3 {} via3 {} metal4 {}}
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} {
-            continue
-        }
-        if {[dict exists $layers $layer]
-            && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend layers $layer [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
-                                             [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+    set layers [mag_rects $file]
+    foreach layer {mimcap mimcapcontact metal3 via3 metal4} {
+        if {![dict exists $layers $layer]} {
+            dict set layers $layer {}
         }
     }
     set field [dict get $layers mimcapcontact]

@@ -125,32 +125,10 @@ proc trim_nodes {} {
 
 proc trim_resistor {w l} {
     set device res_high_po_[string map {. p} [format %.2f $w]]
-    box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__$device kit_scratch w $w l $l guard 0
-    set def [instance list celldef kit_scratch]
-    select cell kit_scratch
-    delete
-    writeall force $def
-
-    set channel [open $def.mag r]
-    set text [read $channel]
-    close $channel
-    set layer ""
-    set contacts {}
-    set metal {}
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} {
-            continue
-        }
-        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            continue
-        }
-        set r [lmap value [list $x1 $y1 $x2 $y2] {expr {$value / 200.0}}]
-        switch $layer {
-            xpolycontact { lappend contacts $r }
-            metal1 { lappend metal $r }
-        }
-    }
+    set def [kit_cell $device [list w $w l $l guard 0]]
+    set rects [mag_rects $def.mag]
+    set contacts [expr {[dict exists $rects xpolycontact] ? [dict get $rects xpolycontact] : {}}]
+    set metal [expr {[dict exists $rects metal1] ? [dict get $rects metal1] : {}}]
     if {[llength $contacts] != 2 || [llength $metal] == 0} {
         error "$def.mag: a unit with two end contacts was expected"
     }

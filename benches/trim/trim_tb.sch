@@ -13,22 +13,22 @@ C {gnd.sym} -800 30 0 0 {name=l4 lab=0}
 C {vsource.sym} -700 0 0 0 {name=vcode value=0 savecurrent=false}
 C {lab_pin.sym} -700 -30 0 0 {name=l5 lab=code}
 C {gnd.sym} -700 30 0 0 {name=l6 lab=0}
-C {bsource.sym} -600 0 0 0 {name=bc0 VAR=V FUNC="'V(vdd) * (floor((V(code) + 0.5) / 1) - 2 * floor((V(code) + 0.5) / 2))'" m=1}
+C {vsource_arith.sym} -600 0 0 0 {name=ec0 VOL="V(vdd) * (floor((V(code) + 0.5) / 1) - 2 * floor((V(code) + 0.5) / 2))"}
 C {lab_pin.sym} -600 -30 0 0 {name=l7 lab=c[0]}
 C {gnd.sym} -600 30 0 0 {name=l8 lab=0}
-C {bsource.sym} -500 0 0 0 {name=bc1 VAR=V FUNC="'V(vdd) * (floor((V(code) + 0.5) / 2) - 2 * floor((V(code) + 0.5) / 4))'" m=1}
+C {vsource_arith.sym} -500 0 0 0 {name=ec1 VOL="V(vdd) * (floor((V(code) + 0.5) / 2) - 2 * floor((V(code) + 0.5) / 4))"}
 C {lab_pin.sym} -500 -30 0 0 {name=l9 lab=c[1]}
 C {gnd.sym} -500 30 0 0 {name=l10 lab=0}
-C {bsource.sym} -400 0 0 0 {name=bc2 VAR=V FUNC="'V(vdd) * (floor((V(code) + 0.5) / 4) - 2 * floor((V(code) + 0.5) / 8))'" m=1}
+C {vsource_arith.sym} -400 0 0 0 {name=ec2 VOL="V(vdd) * (floor((V(code) + 0.5) / 4) - 2 * floor((V(code) + 0.5) / 8))"}
 C {lab_pin.sym} -400 -30 0 0 {name=l11 lab=c[2]}
 C {gnd.sym} -400 30 0 0 {name=l12 lab=0}
-C {bsource.sym} -300 0 0 0 {name=bc3 VAR=V FUNC="'V(vdd) * (floor((V(code) + 0.5) / 8) - 2 * floor((V(code) + 0.5) / 16))'" m=1}
+C {vsource_arith.sym} -300 0 0 0 {name=ec3 VOL="V(vdd) * (floor((V(code) + 0.5) / 8) - 2 * floor((V(code) + 0.5) / 16))"}
 C {lab_pin.sym} -300 -30 0 0 {name=l13 lab=c[3]}
 C {gnd.sym} -300 30 0 0 {name=l14 lab=0}
-C {bsource.sym} -200 0 0 0 {name=bc4 VAR=V FUNC="'V(vdd) * (floor((V(code) + 0.5) / 16) - 2 * floor((V(code) + 0.5) / 32))'" m=1}
+C {vsource_arith.sym} -200 0 0 0 {name=ec4 VOL="V(vdd) * (floor((V(code) + 0.5) / 16) - 2 * floor((V(code) + 0.5) / 32))"}
 C {lab_pin.sym} -200 -30 0 0 {name=l15 lab=c[4]}
 C {gnd.sym} -200 30 0 0 {name=l16 lab=0}
-C {bsource.sym} -100 0 0 0 {name=bc5 VAR=V FUNC="'V(vdd) * (floor((V(code) + 0.5) / 32) - 2 * floor((V(code) + 0.5) / 64))'" m=1}
+C {vsource_arith.sym} -100 0 0 0 {name=ec5 VOL="V(vdd) * (floor((V(code) + 0.5) / 32) - 2 * floor((V(code) + 0.5) / 64))"}
 C {lab_pin.sym} -100 -30 0 0 {name=l17 lab=c[5]}
 C {gnd.sym} -100 30 0 0 {name=l18 lab=0}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -300 0 0 {name=mpi[5:0]

@@ -24,7 +24,7 @@ The other generators and the guard are not built yet. signoff/pending lists ever
     make test      # the project's own tests, then sign-off of the library
     make bench     # the disabled testbench at the three CI corners, both rise times and three TX resistances
     make plots     # pad waveforms for doc/bench.md (needs rsvg-convert from Debian's librsvg2-bin)
-    make trim-plot # resistance against code of both trim strings at the three corners, for doc/library.md
+    make trim-plot # resistance against code of both trim strings at the three corners, for doc/library.md (needs rsvg-convert)
 
 Everything is built into build/. Figures of the library and the run that made each are in doc/library.md, the testbench's in doc/bench.md, and CI times in doc/ci.md.
 
