@@ -210,7 +210,7 @@ The case fails beyond 10%. The body transconductance alone is about a fifth of t
 
 An array of cap_mim_m3_1 units for the RC time base and its replica. Every unit is its own PDK device of side `unit`, and a ring of dummy units one unit wide surrounds the active array. The bottom plates (metal3) of all units, dummies included, form the port bot, and the top plates of each group are wired in metal4 to their own port. Every dummy has both plates on bot. The groups are placed common-centroid: two groups as ABBA over BAAB, and four groups as ABBA, CDDC, CDDC, ABBA from the top, so that each quadrant holds each group once. A count that cannot be split into equal groups with coincident centroids stops the generator with an error.
 
-All units face the same way, so every top plate has the same neighbours whatever its group. A row reaches the metal4 tracks of its two groups in the channels above and below it, with a bot track between them, and every track runs the full width to metal3 spines on both sides, where bot spines sit between the group spines. The wiring of each group is therefore alike. An earlier version with the left half mirrored gave the four groups of the large example 46.0, 40.6, 37.7 and 39.1 fF of wiring to bot, because the outer columns saw a contact strip and the inner ones another group's plate.
+All units face the same way, so every top plate has the same neighbours whatever its group. A row reaches the metal4 tracks of its two groups in the channels above and below it, with a bot track between them, and every track runs the full width to metal3 spines on both sides, where bot spines sit between the group spines. The wiring of each group is therefore alike. An earlier draft with the left half mirrored gave the four groups of the large example 46.0, 40.6, 37.7 and 39.1 fF of wiring to bot in a scratch extraction (not kept), because the outer columns saw a contact strip and the inner ones another group's plate.
 
 | Parameter | Default | Meaning |
 | --- | --- | --- |
@@ -224,7 +224,7 @@ All units face the same way, so every top plate has the same neighbours whatever
 | mim_array_small | ABBA over BAAB | 5 x 5 | 4 | 51.66 x 32.04 | 1655.2 |
 | mim_array_large | ABBA, CDDC, CDDC, ABBA | 8 x 8 | 4 | 77.66 x 67.80 | 5265.3 |
 
-The ports are the groups in order (ca, cb for the small example, ca to cd for the large one) and then bot. Groups are labelled on metal4 and bot on metal3. The extracted wiring adds 105.1 fF to the small example and 368.4 fF to the large one, and each group net sees 33.94 to 33.95 fF (small) or 65.98 to 66.05 fF (large) of it towards bot. Part of that is the unit itself: a lone 5 um unit extracts 2.61 fF from its top plate to bot.
+The ports are the groups in order (ca, cb for the small example, ca to cd for the large one) and then bot. Groups are labelled on metal4 and bot on metal3. In the extraction of the sign-off run at commit 73ba2f8, the wiring adds 105.1 fF to the small example and 368.4 fF to the large one, and each group net sees 33.94 to 33.95 fF (small) or 65.98 to 66.05 fF (large) of it towards bot. Part of that is the unit itself: a lone 5 um unit extracted 2.61 fF from its top plate to bot in a scratch extraction (not kept).
 
 ### Testbench
 
@@ -259,7 +259,7 @@ The stretch row mim_matching (at most 0.5%) is met by the small example. signoff
 
 ### Hand calculation
 
-The PDK's combined model gives a unit 2 fF/um2 over a plate grown by 0.15 um on each side, so a group of four holds 8 (unit + 0.15)^2 fF, which is 212.18 fF at 5 um and 531.38 fF at 8 um. The case mim-hand of tests/mim.test runs the testbench on the schematic at tt and finds 212.18 fF and 531.38 fF, within 1 fF. The extracted groups hold 16.7% (small) and 13.1% (large) more, which is their wiring.
+The PDK's combined model gives a unit 2 fF/um2 over a plate grown by 0.15 um on each side, so a group of four holds 8 (unit + 0.15)^2 fF, which is 212.18 fF at 5 um and 531.38 fF at 8 um. The case mim-hand of tests/mim.test runs the testbench on the schematic at tt, and in the CI run at commit 73ba2f8 it found 212.18 fF and 531.38 fF. The case fails beyond 1 fF. The extracted groups hold 16.7% (small) and 13.1% (large) more, which is their wiring.
 
 The model's mismatch term is 0.47% / sqrt(A) for a unit of plate area A in um2. A group of four averages four units, the ratio of two groups adds two groups' variances, and the wiring dilutes the result by the ratio of device to total capacitance:
 
@@ -271,7 +271,7 @@ which gives 0.0552% for the small example (A = 26.5 um2, 212.2 of 247.7 fF) and 
 
 A res_high_po string with a 6-bit binary trim, the resistor of the guard's RC time base and of its bias. From port b upwards the string holds the bit-0 segment (one unit), the segments of bits 1 to 5 (2 to 32 units) and a fixed head of `head` units up to port a. Every unit is its own PDK device of width class w and length l, with its body on vss. A code bit tk that is high opens the switch across its segment, so the resistance rises with the code.
 
-The switch of bit k is 2^(5-k) unit transistors in parallel, so bit 0 has 32 and bit 5 has one. A shorted segment then leaves a switch resistance in the same proportion as its own resistance, and every code step is one unit less one bit-0 switch. The switches only move the end points, code 0 by 63 bit-0 switches. With six equal switches the step into code 32 would instead grow by four switch resistances, so holding it within 0.13 LSB would take six switches as wide as the present bit-0 switch, three times the total width. The unit transistors are single fingers in the schematic, because the PDK's g5v0d10v5 models fail their parameter check at several widths with nf > 1 (W = 1 um with nf = 16, W = 1.5 um with nf = 4). In the layout each bit is one multi-finger PDK device, which Magic extracts as separate fingers.
+The switch of bit k is 2^(5-k) unit transistors in parallel, so bit 0 has 32 and bit 5 has one. A shorted segment then leaves a switch resistance in the same proportion as its own resistance, and every code step is one unit less one bit-0 switch. The switches only move the end points, code 0 by 63 bit-0 switches. With six equal switches the step into code 32 would instead grow by four switch resistances, so holding it within 0.13 LSB would take six switches as wide as the present bit-0 switch, three times the total width. The unit transistors are single fingers in the schematic, because the PDK's g5v0d10v5 models failed their parameter check at several widths with nf > 1 in scratch runs (not kept), for example W = 1 um with nf = 16 and W = 1.5 um with nf = 4. In the layout each bit is one multi-finger PDK device, which Magic extracts as separate fingers.
 
 The switches sit on the side of the string where b is held at a rail, where their gate drive is full:
 
@@ -294,7 +294,7 @@ The resistors sit in rows, joined in series as a serpentine, with a dummy unit a
 | trim_string_small | nmos | 0.69 x 2 | W = 1.5, L = 0.5 | 8 | 59.33 x 47.56 | 2821.7 |
 | trim_string_large | pmos | 1.41 x 8 | W = 3, L = 0.5 | 8 | 72.62 x 60.84 | 4418.2 |
 
-Both examples hold 103 string units in three rows of 35 slots. The ports are a, b, t0 to t5, vddio and vss, in that order. a is labelled on metal1 at the last unit, b on its metal2 track, t0 to t5 on metal3 below the switch row, and the rails on their tap rings. Both cells are extracted with wiring resistance (`parasitics = "rc"` in signoff/primitives.toml), because the joints of the small example's bits 1 to 4 lie 15 to 35 um from their switches and add 8 to 19 ohm that does not scale with the bit.
+Both examples hold 103 string units in three rows of 35 slots. The ports are a, b, t0 to t5, vddio and vss, in that order. a is labelled on metal1 at the last unit, b on its metal2 track, t0 to t5 on metal3 below the switch row, and the rails on their tap rings. Both cells are extracted with wiring resistance (`parasitics = "rc"` in signoff/primitives.toml), because the joints of the small example's bits 1 to 4 lie 15 to 35 um from their switches. A hand solution of the extracted netlist (not kept) put 8 to 19 ohm of that routing in series with those bits, which does not scale with the bit.
 
 ### Testbench
 
@@ -326,13 +326,13 @@ The figures are from the extracted netlists (resistance and capacitance), made b
 
 The binding rows trim_dnl (at most 0.5 LSB) and trim_span (at least 60%) are met at the three corners, with a worst step error of 0.200 LSB and a least span of 82.03%. The step error grows with the test current. We attribute this to the switches of the higher bits, which sit higher on the string and see less gate drive, but that was not simulated separately. Around code 32 the small string reaches from 0.577 to 1.410 of R(32) at tt, which covers the 0.74 to 1.35 of nominal that the RC product spans across the corners.
 
-![Resistance against code](plots/trim_codes.svg)
+![Resistance against code](plots/trim_codes.png)
 
-The plot is drawn by `make trim-plot` (tools/trim_plot.tcl) from the runs above, at 1 uA.
+The plot is drawn at 1 uA by `make trim-plot` at commit aee882e (benches/trim/plots.spice), whose runs printed the same figures as the table above.
 
 ### Hand calculation
 
-One unit of the PDK's nominal combined model is a head of 345.83 ohm/sq over a width of w - 0.001 + 0.1558 um and one square, in series with a body of 325 ohm/sq over l + 0.247 by w - 0.001 um, whose tc1 of 0.514e-3 from 30 C lowers it by 0.15% at 27 C. That is 1467.6 ohm for the small unit and 2120.3 ohm for the large one. Code 63 holds resistors alone, 103 units, and code c holds 40 + c units and the switches of the shorted bits. The case trim-hand of tests/trim.test runs the testbench on the schematic at tt:
+One unit of the PDK's nominal combined model is a head of 345.83 ohm/sq over a width of w - 0.001 + 0.1558 um and one square, in series with a body of 325 ohm/sq over l + 0.247 by w - 0.001 um, whose tc1 of 0.514e-3 from 30 C lowers it by 0.15% at 27 C. That is 1467.6 ohm for the small unit and 2120.3 ohm for the large one. Code 63 holds resistors alone, 103 units, and code c holds 40 + c units and the switches of the shorted bits. The case trim-hand of tests/trim.test runs the testbench on the schematic at tt, and printed these values in the CI run at commit 73ba2f8:
 
 | Code | Small, by hand (kohm) | Small, simulated (kohm) | Large, by hand (kohm) | Large, simulated (kohm) |
 | --- | --- | --- | --- | --- |
