@@ -12,8 +12,9 @@ XSCHEM_VARS :=
 CELLS := ratioed_inverter_small ratioed_inverter_large \
 	ptap_ring_small ptap_ring_large nwell_ring_small nwell_ring_large \
 	centroid_pair_small centroid_pair_large cascode_mirror_small cascode_mirror_large \
-	mim_array_small mim_array_large trim_string_small trim_string_large
-BENCHES := ratioed pair mirror trim mim
+	mim_array_small mim_array_large trim_string_small trim_string_large \
+	pnp_bias_small pnp_bias_large dnwell_ring_small dnwell_ring_large
+BENCHES := ratioed pair mirror trim mim pnp
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 

@@ -1,6 +1,7 @@
 set lib [file dirname [file normalize [info script]]]
 source $lib/common.tcl
-foreach generator {ratioed_inverter ptap_ring nwell_ring centroid_pair cascode_mirror mim_array trim_string} {
+foreach generator {ratioed_inverter ptap_ring nwell_ring centroid_pair cascode_mirror mim_array trim_string \
+        pnp_bias dnwell_ring} {
     source $lib/$generator.tcl
 }
 source $lib/examples.tcl

@@ -16,4 +16,8 @@ set examples {
     mim_array_large {mim_array {unit 8 cols 4 rows 4 groups 4}}
     trim_string_small {trim_string {form nmos w 0.69 l 2 head 40 sw_w 1.5 sw_l 0.5 rows 3}}
     trim_string_large {trim_string {form pmos w 1.41 l 8 head 40 sw_w 3 sw_l 0.5 rows 3}}
+    pnp_bias_small {pnp_bias {device W3p40L3p40 cols 3 rows 3}}
+    pnp_bias_large {pnp_bias {device W3p40L3p40 cols 5 rows 5}}
+    dnwell_ring_small {dnwell_ring {enclose cascode_mirror_large port vddio}}
+    dnwell_ring_large {dnwell_ring {enclose trim_string_small port vddio}}
 }
