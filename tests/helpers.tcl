@@ -2,9 +2,10 @@
 # A bench netlist with its own copies of the cells dropped, as signoff drops
 # them, and stand-ins, parameters and the nominal models added in their place.
 # With no stand-in file and a pattern that names no cell, the bench keeps
-# the schematic cells that xschem netlisted into it.
+# the schematic cells that xschem netlisted into it. extraModels names more
+# of the kit's continuous model files (models_bjt for a bipolar cell).
 
-proc standinBench {benchNetlist standins cellPattern params {dropPattern {}}} {
+proc standinBench {benchNetlist standins cellPattern params {dropPattern {}} {extraModels {}}} {
     global env root
     set modelFolder [file join $env(PDK_ROOT) $env(PDK) libs.tech combined]
     set channel [open $benchNetlist]
@@ -13,8 +14,8 @@ proc standinBench {benchNetlist standins cellPattern params {dropPattern {}}} {
 
     set deck [list [lindex $lines 0] \
         ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    foreach model {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet
-            models_resistors models_capacitors} {
+    foreach model [concat {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet
+            models_resistors models_capacitors} $extraModels] {
         lappend deck ".include [file join $modelFolder continuous $model.spice]"
     }
     lappend deck ".include [file join $modelFolder rescap res_typical__cap_typical.spice]"

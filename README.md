@@ -13,10 +13,12 @@ The guard is built from a library of Magic primitives. Each generator in lib/ is
 | cascode_mirror | cascode_mirror_small (PMOS, 1:4), cascode_mirror_large (NMOS, 1:20 in two rows) | built, DRC, LVS, PEX and bench |
 | mim_array | mim_array_small (two groups of four 5 um units), mim_array_large (four groups of four 8 um units) | built, DRC, LVS, PEX and mismatch bench |
 | trim_string | trim_string_small (NMOS switches, 0.69 um units), trim_string_large (PMOS switches, 1.41 um units) | built, DRC, LVS, PEX and bench |
+| pnp_bias | pnp_bias_small (1:8 in 3x3), pnp_bias_large (1:24 in 5x5) | built, DRC, LVS, PEX and bench |
+| dnwell_ring | dnwell_ring_small (around cascode_mirror_large), dnwell_ring_large (around trim_string_small) | built, DRC, LVS and PEX |
 
 The system testbench (benches/system/) reproduces the choke's kick at the pads with no guard. It holds the far-end TX, the traces, the connector, the choke and the RX of the plan, and a slot at the pads that takes either nothing or a stand-in of the pad-facing leg devices held off. doc/bench.md has its disabled figures at the three CI corners.
 
-The other generators and the guard are not built yet. signoff/pending lists every item still open.
+The guard is not built yet. signoff/pending lists every item still open.
 
 ## Use
 
