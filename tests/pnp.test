@@ -277,3 +277,24 @@ test pnp-hand {dVBE of the schematic at tt against the Gummel-Poon model by hand
     }
     set result
 } -result {0 1 1 1 1 1}
+
+# The same solve at the temperatures of the two extreme corners, with the
+# tt models, so that the temperature terms of is, ise, bf, nf and ikf are
+# tested too.
+test pnp-hand-temperature {dVBE of the schematic at -40 C and 125 C against the hand solve} -body {
+    set result {}
+    foreach temperature {-40 125} {
+        set deck [standinBench $pnpNetlist {} {no_cell_} {vdd 1.8 vddio 3.3} {} {models_bjt}]
+        set deck [string map [list "\n.end\n" "\n.temp $temperature\n.end\n"] $deck]
+        lassign [runStandin pnp hand_$temperature $deck] code figures log
+        lappend result $code [near [dict get $figures temp_c] $temperature 1e-6]
+        foreach case $pnpCases ratio {8 8 24 24} current {1e-6 1e-5 1e-6 1e-5} {
+            set hand [expr {1e3 * ([pnpHandVeb $current $temperature] \
+                - [pnpHandVeb [expr {$current / $ratio}] $temperature])}]
+            set simulated [dict get $figures dvbe_${case}_mv]
+            puts [format "%s at %s C: dVBE by hand %.4f mV, simulated %s mV" $case $temperature $hand $simulated]
+            lappend result [near $simulated $hand 0.001]
+        }
+    }
+    set result
+} -result {0 1 1 1 1 1 0 1 1 1 1 1}
