@@ -3,7 +3,7 @@ Design review
 
 Letkick watches both pads of a full-speed pair and answers the two single-ended edges of the EOP with a shaped, current-limited charge. Scenario 1 (J to SE0) injects into both pads, and scenario 2 (SE0 to J) drains padp and injects into padn. This note keeps every fault found against that design, the rule that closes it, and the check that holds it.
 
-Nothing of the guard is built yet. Seven of the nine primitive generators (doc/library.md) and the system testbench with its disabled reference exist, so most checks named here are still to come. Each of those stands in the pending list under the key given in the last column, and a row leaves that list only when its check has run and passed.
+Nothing of the guard is built yet. The nine primitive generators (doc/library.md) and the system testbench with its disabled reference exist, so most checks named here are still to come. Each of those stands in the pending list under the key given in the last column, and a row leaves that list only when its check has run and passed.
 
 Findings of the design review
 -----------------------------
@@ -43,7 +43,7 @@ The twelve findings of "Design review of the Letkick plan" were all fixed in the
      - A delta-VBE current alone runs from 0.70 of its tt value at ss_cold_low to 1.47 at ff_hot_high. Sized for the padn cut at ss_cold_low, the padn source leg would give about 17 mA at ff_hot_high in scenario 1, more than the 15 mA that the calibration found worse than no guard.
      - high
      - A VBE/R term is added to the delta-VBE/R term for a current nearly flat over temperature, and its resistor is trimmed by the same code as the RC. The padn source leg gets two limiter levels, about 5 mA for scenario 1 and about 10 mA while armed.
-     - Not yet. undershoot_cut at ff_hot_high with 4 ns edges and the printed leg.peak_ma, Release 2. Of the parts of the reference, the trimmed string meets trim_span of the primitives specification (82.0% at worst, doc/library.md, commit c3fbdc1), and delta_vbe waits for the pnp cell, Release 1 (primitives:spec:delta_vbe).
+     - Not yet. undershoot_cut at ff_hot_high with 4 ns edges and the printed leg.peak_ma, Release 2. Of the parts of the reference, the trimmed string meets trim_span of the primitives specification (82.0% at worst, doc/library.md, commit c3fbdc1), and the pnp cell meets delta_vbe (2.42% at worst, at ff_hot_high, doc/library.md, commit 65d6b60).
    * - 6
      - At ss_cold_low with 4 ns edges the padn minimum falls inside the padp edge. Comparator slew, the level-down, the FSM gates and the shift back to 3.3 V took about 5 ns, so the ramp began after the minimum. Even an ideal source started at the edge reached only a 36% cut.
      - high

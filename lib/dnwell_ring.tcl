@@ -55,14 +55,7 @@ proc dnwell_ports {p x1 y1 x2 y2} {
         return
     }
 
-    set tie {}
-    foreach label [mag_ports $enclose.mag] {
-        lassign $label name layer lx1 ly1 lx2 ly2 class
-        pin $name $layer $lx1 $ly1 $lx2 $ly2 $class
-        if {$name eq $port} {
-            set tie [list $layer $lx1 $ly1 $lx2 $ly2]
-        }
-    }
+    set tie [enclosed_ports $enclose $port]
     if {$tie eq ""} {
         pin $port metal1 [expr {$x1 - $ring}] [expr {$y1 - $ring}] [expr {$x2 + $ring}] $y1
     } else {

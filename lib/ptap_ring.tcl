@@ -109,19 +109,14 @@ proc ring_ports {p x1 y1 x2 y2} {
         return
     }
 
-    set tie {}
-    foreach label [mag_ports $enclose.mag] {
-        lassign $label name layer lx1 ly1 lx2 ly2 class
-        pin $name $layer $lx1 $ly1 $lx2 $ly2 $class
-        if {$name eq $port} {
-            set tie [list [expr {($lx1 + $lx2) / 2.0}] [expr {($ly1 + $ly2) / 2.0}]]
-        }
-    }
-    if {$tie eq ""} {
+    set label [enclosed_ports $enclose $port]
+    if {$label eq ""} {
         error "ring: $enclose has no port $port to tie the ring to"
     }
 
-    lassign $tie tx ty
+    lassign $label - lx1 ly1 lx2 ly2
+    set tx [expr {($lx1 + $lx2) / 2.0}]
+    set ty [expr {($ly1 + $ly2) / 2.0}]
     if {$tx - $x1 < $x2 - $tx} {
         set side [expr {$x1 - $ring / 2.0}]
     } else {
@@ -132,4 +127,19 @@ proc ring_ports {p x1 y1 x2 y2} {
         via2_at $x $ty
     }
     rect metal3 [expr {min($tx, $side) - 0.2}] [expr {$ty - 0.2}] [expr {max($tx, $side) + 0.2}] [expr {$ty + 0.2}]
+}
+
+# Labels every port of the enclosed cell again and returns the layer and
+# label box of the port named, or nothing when the cell has no such port.
+
+proc enclosed_ports {enclose port} {
+    set found {}
+    foreach label [mag_ports $enclose.mag] {
+        lassign $label name layer lx1 ly1 lx2 ly2 class
+        pin $name $layer $lx1 $ly1 $lx2 $ly2 $class
+        if {$name eq $port} {
+            set found [list $layer $lx1 $ly1 $lx2 $ly2]
+        }
+    }
+    return $found
 }

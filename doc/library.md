@@ -2,9 +2,21 @@
 
 Every cell of the library is drawn by a Magic Tcl generator in lib/ from the PDK's device generators (magic::gencell) and its own wiring, rings and labels. The PDK devices are instanced from $PDK_ROOT at build time and nothing of the PDK is copied into the repository. `make layouts` draws each example in its own folder under build/mag/ and writes build/gds/CELL.gds, and `make netlists` netlists the xschem schematics in cells/. Ports are labelled on metal (metal1, or metal2 where a strap carries the net) in the top cell of every example.
 
-Seven of the nine generators exist so far. The others are listed in signoff/pending.
+All nine generators of the plan exist, each with two examples. The table below gives each generator's examples and the worst figure of its characterisation over the three CI corners, and the sections that follow give its parameters, its examples and every figure with the run that made it.
 
-The sizes below are the bounding boxes of build/gds/CELL.gds and the areas are signoff's CELL.area_um2. For the ratioed inverter and the rings they are from `make layouts` and `signoff run signoff/primitives.toml` at commit 6983542, for the centroid pair and the cascode mirror from the run in the sign-off section at commit f353b59, and for the MIM array and the trim string from the run at commit c3fbdc1. Since commit 6983542 the generators have changed only in comments (commit 0ada357) and in code structure (commit 230df30), and an XOR of every layer of the six layouts built at those two commits found no differing shape. That XOR was not repeated for later commits.
+The sizes are the bounding boxes of build/gds/CELL.gds and the areas are signoff's CELL.area_um2, both from the CI run at commit 65d6b60 (`bash .ci/run` on a clean clone with an empty HOME). The fourteen examples that existed before have the same sizes and areas as in the runs that first recorded them (commits 6983542, f353b59 and c3fbdc1). The worst figures are those that `signoff run signoff/primitives.toml` judged in the same CI run.
+
+| Generator | Small example, size (um) and area (um2) | Large example, size (um) and area (um2) | Worst figure at the CI corners | Row |
+| --- | --- | --- | --- | --- |
+| ratioed_inverter | 3.58 x 13.89, 49.7 | 23.54 x 13.81, 325.1 | trip 936.96 mV (small, ss_cold_low) | detector_trip (stretch, 300 to 500 mV), missed |
+| ptap_ring | 7.55 x 17.86, 134.8 | 28.31 x 18.58, 526.0 | none | DRC and LVS only |
+| nwell_ring | 11.98 x 22.29, 267.0 | 33.54 x 23.81, 798.6 | none | DRC and LVS only |
+| dnwell_ring | 50.14 x 26.84, 1345.8 | 63.96 x 52.38, 3349.9 | none | DRC and LVS only |
+| centroid_pair | 28.44 x 11.47, 326.2 | 31.84 x 20.24, 644.4 | offset 8.81 mV (3 sigma of 40 samples, small, tt) | pair_offset (stretch, at most 10 mV), met |
+| cascode_mirror | 36.86 x 8.91, 328.4 | 45.51 x 22.21, 1010.8 | ratio error -0.62% (ff_hot_high) | mirror_ratio (within 5%), met |
+| mim_array | 51.66 x 32.04, 1655.2 | 77.66 x 67.80, 5265.3 | ratio error 0.145% (3 sigma of 40 samples, small, tt) | mim_matching (stretch, at most 0.5%), met |
+| trim_string | 59.33 x 47.56, 2821.7 | 72.62 x 60.84, 4418.2 | step error 0.200 LSB (ss_cold_low), span 82.03% (ff_hot_high) | trim_dnl (at most 0.5 LSB) and trim_span (at least 60%), met |
+| pnp_bias | 26.72 x 26.72, 714.0 | 39.60 x 39.60, 1568.2 | delta-VBE error 2.419% (small, 10 uA, ff_hot_high) | delta_vbe (within 5%), met |
 
 ## Ratioed inverter
 
@@ -90,6 +102,31 @@ An n-well collector ring with a thick-oxide n+ tap. The n-well reaches 0.4 um pa
 | nwell_ring_large | ptap_ring_large, ring 1 um, tied to vddio | 33.54 x 23.81 | 798.6 |
 
 The ring examples are built as a pad-facing device is placed in the guard: the detector in its p-tap ring, and that in an n-well collector ring. A bare ring holds no device, and signoff's LVS refuses a schematic without one, so the examples wrap the detector examples and LVS compares the whole assembly. The ring cells have no testbench. They are judged by DRC and LVS only.
+
+## Deep n-well ring
+
+A deep n-well under the cell named by `enclose`, with an n-well collector ring and a thick-oxide n+ tap along its edge. It is meant for the comparator and the bias block, which sit away from the pad-facing legs, so that electrons injected into the substrate at an undershoot are collected before they reach them. The nfets of the enclosed cell then sit in an isolated p-well, tied by that cell's own p-tap ring. An n-well inside the deep n-well joins it, so a pfet well of the enclosed cell must be on the ring's net.
+
+The PDK asks the n-well to overlap the edge of the deep n-well by 1.03 um inside and 0.4 um outside. The n-well ring is as wide as the tap plus 0.8 um, and at least 1.5 um, with the tap in its middle. The deep n-well ends 0.4 um inside the ring's outer edge, which leaves at least 1.1 um of overlap inside.
+
+| Parameter | Default | Meaning |
+| --- | --- | --- |
+| width, height | 8, 8 | opening of a bare ring, inside the n-well (um) |
+| ring | 0.6 | tap width (um) |
+| port | vddio | the ring's net |
+| enclose | (none) | cell placed in the opening |
+| margin | 1.0 | room between that cell's bounding box and the inner edge of the n-well (um) |
+
+Around a cell, the ring labels every port of that cell again in the same order. Where that cell has a port of the ring's name, a strap joins the ring to it from the end of its label nearer a side of the ring, in metal2, or in metal3 where metal2 would come within 0.3 um of a shape in the enclosed cell's top level. Shapes inside the PDK's device cells are not looked at, so LVS has the last word on that strap. A strap from the middle of the label, as the p-tap ring draws it, would cross the code inputs of a trim string. Where the cell has no such port, the ring adds it as a last port on its own bottom side.
+
+| Example | Contents | Ports | Size (um) | Area (um2) |
+| --- | --- | --- | --- | --- |
+| dnwell_ring_small | cascode_mirror_large, ring 0.6 um, tied to vddio | iref, vcasc, iout, vss, vddio | 50.14 x 26.84 | 1345.8 |
+| dnwell_ring_large | trim_string_small, ring 0.6 um, tied to vddio | a, b, t0 to t5, vddio, vss | 63.96 x 52.38 | 3349.9 |
+
+The examples hold what the bias block will hold: its nmos mirror and its resistor string, whose switch inverters have their pfets in n-wells on vddio. As with the other rings, LVS needs a device inside, and the ring cells are judged by DRC and LVS only.
+
+signoff extracts the flattened GDS. On GDS input Magic draws p-well only under p-taps and n-diffusions, grown by 0.13 um and closed over gaps under 0.84 um, and inside a deep n-well that p-well is no longer the substrate. An nfet that its cell does not tap that closely would float in the extraction. In both examples every nfet body is on vss and every pfet body on vddio (92 nfets in the small example, 69 nfets and 6 pfets in the large one, read from the extraction of the sign-off run at commit 65d6b60). The substrate outside the ring has no tap in these cells, and signoff ties that node to ground. The level above must tap it.
 
 ## Centroid pair
 
@@ -355,6 +392,101 @@ The trim rows are judged at the corners without mismatch. We ran 300 samples on 
 
 The model's mismatch is 2.06% / sqrt(w l) of the body and 6.3% / sqrt(w) of the head. For one unit this is 36 ohm (2.5%) in the small example and 16.5 ohm (0.78%) in the large one, and over 63 units, leaving the switches out, the step into code 32 varies by 0.20 LSB and 0.064 LSB (one sigma). This agrees with the greatest step errors above. The small unit is therefore too small for a string that must hold 0.5 LSB in every sample, and the guard's string should use units of the large example's size or larger.
 
+## PNP bias array
+
+The guard's reference takes its delta-VBE from two emitter groups of the PDK's vertical PNP (sky130_fd_pr__pnp_05v5), whose emitter sits in an n-well base and whose collector is the substrate. The device has only a fixed layout in the PDK. The generator places that cell through magic::gencell, which instances sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 (or _W0p68L0p68) from $PDK_ROOT, at the PDK's own array pitch (6.44 um or 3.72 um), where neighbouring collector rings meet. Unit A sits in the centre and every other unit belongs to group B, so both centroids lie at the centre of the array.
+
+Magic's writeall would write the PDK's cell back into the PDK, so the generator marks it read-only as soon as it is loaded.
+
+- Base. Every base ring is covered in metal1 with contacts on its local interconnect, and metal1 bridges join it on all four sides to its neighbours. At the edge of the array the bridges end on a metal1 frame drawn where the next base ring would be, so every unit has the same base wiring.
+- Collector. The outer collector rings reach an outer p-tap ring through local interconnect under that frame. Inside the array the collector stays on the PDK's local interconnect.
+- Emitters. Every emitter carries a via1 field. The B emitters of a row are strapped in metal2 to metal3 spines on both sides of the array, and in the centre row the strap stops short of A. A leaves on a metal3 column over the centre column, as long as the spines.
+
+| Parameter | Default | Meaning |
+| --- | --- | --- |
+| device | W3p40L3p40 | PDK device, W3p40L3p40 or W0p68L0p68 |
+| cols, rows | 3, 3 | units in each direction, both odd |
+| bridge | 1 | width of the metal1 base bridges (um) |
+| strap | 0.8 | width of the emitter straps and spines (um) |
+| ring, margin | 0.6, 0.6 | p-tap ring width and its space to the spines (um) |
+
+| Example | Arrangement | Device | Size (um) | Area (um2) |
+| --- | --- | --- | --- | --- |
+| pnp_bias_small | 1:8 in 3x3 | W3p40L3p40 | 26.72 x 26.72 | 714.0 |
+| pnp_bias_large | 1:24 in 5x5 | W3p40L3p40 | 39.60 x 39.60 | 1568.2 |
+
+The ports are ea (the emitter of A), eb (the emitters of B), b and vss, in that order. ea and eb are labelled on metal3 at the top of their column and left spine, b and vss on metal1 on the bottom side of the frame and the ring.
+
+Both examples use W3p40L3p40. The small device has nf = 1.028 and ikf = 33 uA, and in a scratch run at tt (not kept) eight of them in parallel against one read a delta-VBE 5.4% above (kT/q) ln 8 at 1 uA and 19% above at 10 uA, outside the row. The generator keeps it, and a 3x3 and a 5x3 array of it passed signoff's drc and lvs through a throw-away configuration.
+
+The wiring of the B units is not quite alike. The B units of the centre column sit under the ea column, and those beside A have a strap on one side only. The coupling from b to an emitter is about the same for each unit, 2.4 fF for A against 2.3 fF for each B unit in the small example. These and the table below are from the extraction of the sign-off run at commit 65d6b60, which extracts wiring capacitance alone (`parasitics = "c"`), because Magic's resistance extraction can fail on a cell with no MOS device.
+
+| Coupling (fF) | b to ea | b to eb | b to vss | ea to eb | ea to vss | eb to vss | Total |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| pnp_bias_small | 2.43 | 18.62 | 34.83 | 1.08 | 0.75 | 2.46 | 60.17 |
+| pnp_bias_large | 2.81 | 53.86 | 78.48 | 2.06 | 1.38 | none | 138.6 |
+
+Magic extracts no capacitance from eb to vss in the large example, though it finds 2.46 fF in the small one. A separate Magic extraction of the same GDS gave the same result, and the cause was not found. At DC it does not matter.
+
+### Testbench
+
+The testbench (benches/pnp/) places each example twice, once for each test current, with base and collector at ground. Ideal current sources from vdd feed the unit emitter and the joined group emitter with the same current, 1 uA or 10 uA, so the unit runs at N times the current density of a group device. The cells have no supply of their own, and the test currents are what vdd feeds. The deck reads the circuit's own temperature through a behavioural source of `temper`, because signoff sets it with .temp at each corner, and it sets reltol to 1e-6, because the default tolerance of 1e-3 of a node near 0.7 V is about 1% of delta-VBE.
+
+| Figure | Definition |
+| --- | --- |
+| pnp.dvbe_err_pct | 100 (dVBE / ((k T / q) ln N) - 1), where dVBE = v(ea) - v(eb) and T is the circuit's temperature |
+
+The figure is printed for each example at both currents, small before large and 1 uA first, so that the row judges all four. dvbe_err_EXAMPLE_CURRENT_pct, dvbe_EXAMPLE_CURRENT_mv, vbe_EXAMPLE_CURRENT_mv, dvbe_ideal_EXAMPLE_mv and temp_c carry single cases. The deck stops with an error when an emitter lies outside 0.2 V to 1.2 V (an open group or a missing source), when dVBE is not positive (unit and group exchanged), or when the temperature cannot be read or lies outside -100 C to 200 C.
+
+### Figures
+
+The figures are from the extracted netlists, made by `signoff sim signoff/primitives.toml pnp --corner CORNER` at commit 65d6b60.
+
+| Figure | Example | Current | tt | ss_cold_low | ff_hot_high |
+| --- | --- | --- | --- | --- | --- |
+| delta-VBE error (%) | small | 1 uA | 1.189 | 1.206 | 1.286 |
+| delta-VBE error (%) | small | 10 uA | 2.028 | 1.856 | 2.419 |
+| delta-VBE error (%) | large | 1 uA | 1.242 | 1.323 | 1.290 |
+| delta-VBE error (%) | large | 10 uA | 1.743 | 1.615 | 2.052 |
+| delta-VBE (mV) | small | 1 uA, 10 uA | 54.424, 54.876 | 42.282, 42.554 | 72.263, 73.071 |
+| delta-VBE (mV) | large | 1 uA, 10 uA | 83.221, 83.633 | 64.696, 64.882 | 110.44, 111.28 |
+| (kT/q) ln N (mV) | small, large | | 53.785, 82.200 | 41.779, 63.851 | 71.346, 109.04 |
+| VBE of a unit (mV) | both | 1 uA, 10 uA | 679.57, 740.29 | 807.48, 854.57 | 478.39, 559.23 |
+
+The binding row delta_vbe (within plus or minus 5%) is met at the three corners, with a greatest error of 2.419% (small example, 10 uA, ff_hot_high). Every error is positive. The case pnp-hand below shows where it comes from: the Early effect of the reverse-biased base (var), the recombination current of the group, and high injection in the unit at 10 uA. The same command with `--schematic` at commit 65d6b60 printed the same errors to the printed digits, because the extracted wiring holds capacitance only.
+
+### Hand calculation
+
+The case pnp-hand of tests/pnp.test solves the PDK's Gummel-Poon model of sky130_fd_pr__pnp_05v5_W3p40L3p40 by hand, in Tcl, at tt and 27 C against the model's nominal 30 C: is and ise with their temperature factors (eg 1.125 eV, xti 5, xtb 1.692), nf = 1.000882, bf = 18.43, ne = 1.64, ikf with nkf = 0.426, var = 4.3 V, re and rb. It runs the testbench on the schematic and compares each delta-VBE within 1 uV. The largest term it leaves out is the simulator's gmin of 1e-12 S across each junction, about 0.4 uV on the large group at 1 uA. In the CI run at commit 65d6b60 it printed:
+
+| Case | By hand (mV) | Simulated (mV) | Error against (kT/q) ln N |
+| --- | --- | --- | --- |
+| small, 1 uA | 54.4238 | 54.4239 | +1.189% |
+| small, 10 uA | 54.8756 | 54.8756 | +2.028% |
+| large, 1 uA | 83.2208 | 83.2212 | +1.242% |
+| large, 10 uA | 83.6329 | 83.6329 | +1.743% |
+
+The case pnp-hand-temperature repeats the solve with the tt models at -40 C and 125 C, the temperatures of the two extreme corners, and holds the same 1 uV. Run by `tclsh tests/run.tcl` at commit 6536abe, it printed 42.2559 and 42.2560 mV (small, 1 uA, -40 C, by hand and simulated) and 111.3104 and 111.3110 mV (large, 10 uA, 125 C), the widest gap of its eight cases being 0.6 uV.
+
+Against nf (kT/q) ln 8 of the small example, the terms that the test's comment lists add 0.38 and 0.46 mV (var), 0.17 and 0.07 mV (ise), 0.05 and 0.52 mV (ikf) and 0.01 and 0.09 mV (re and rb) at 1 uA and 10 uA.
+
+### Mismatch
+
+The row is judged without mismatch. We ran `signoff sim signoff/primitives.toml pnp --corner tt --samples 300` on the extracted netlists at commit 65d6b60 to see what it adds.
+
+| Example | Current | Sigma of delta-VBE (mV) | Error, least to greatest (%) |
+| --- | --- | --- | --- |
+| small | 1 uA | 0.0755 | 0.780 to 1.678 |
+| small | 10 uA | 0.0792 | 1.642 to 2.423 |
+| large | 1 uA | 0.0642 | 0.953 to 1.532 |
+| large | 10 uA | 0.0704 | 1.466 to 2.051 |
+
+Every sample holds the row. The model varies is by 0.13 x 1.662% = 0.216% and bf by 0.45 x 5.537% = 2.49% for each device. With the emitter current forced, a change of bf moves the collector current by its share over bf + 1, so the unit and a group of N give
+
+sigma = (kT/q) sqrt(1 + 1/N) sqrt(0.216%^2 + (2.49% / 19.4)^2)
+
+which is 0.0689 mV for the small example and 0.0663 mV for the large one at 27 C. The 300 samples give 0.0755 and 0.0642 mV at 1 uA, 10% above and 3% below the estimate, with a standard error of about 4%.
+
 ## Sign-off
 
 `signoff run signoff/primitives.toml` at commit 6983542 passed drc, lvs and pex for the first six examples (Magic and KLayout DRC, Magic extraction matched by netgen).
@@ -362,3 +494,5 @@ The model's mismatch is 2.06% / sqrt(w l) of the body and 6.3% / sqrt(w) of the 
 At commit f353b59 the same command passed drc, lvs and pex for all ten examples, and the spec check met the binding row mirror_ratio and the stretch row pair_offset. The spec check is open only on rows whose cells are not built yet (trim_dnl, trim_span, delta_vbe), and the stretch row detector_trip is missed as described above.
 
 At commit c3fbdc1 the same command passed drc, lvs and pex for all fourteen examples (on a clean clone with an empty HOME, through `.ci/run`), and the spec check met the binding rows mirror_ratio, trim_dnl and trim_span and the stretch rows pair_offset and mim_matching. The spec check is open only on delta_vbe, whose cells are not built yet.
+
+At commit 65d6b60 the same command passed drc, lvs and pex for all eighteen examples (on a clean clone with an empty HOME, through `.ci/run`), and the spec check met the binding rows mirror_ratio, trim_dnl, trim_span and delta_vbe and the stretch rows pair_offset and mim_matching. The last line was SIGNOFF PASS. The stretch row detector_trip is missed as described above and stands in signoff/pending, and stretch rows gate nothing.
