@@ -417,7 +417,7 @@ Magic's writeall would write the PDK's cell back into the PDK, so the generator 
 
 The ports are ea (the emitter of A), eb (the emitters of B), b and vss, in that order. ea and eb are labelled on metal3 at the top of their column and left spine, b and vss on metal1 on the bottom side of the frame and the ring.
 
-Both examples use W3p40L3p40. The small device has nf = 1.028 and ikf = 33 uA, and in a scratch run at tt (not kept) eight of them in parallel against one read a delta-VBE 5.4% above (kT/q) ln 8 at 1 uA and 19% above at 10 uA, outside the row. The generator keeps it, and a 3x3 and a 5x3 array of it passed signoff's drc and lvs through a throw-away configuration.
+Both examples use W3p40L3p40. The small device has nf = 1.028 and ikf = 33 uA, and in a scratch run at tt (not kept) eight of them in parallel against one read a delta-VBE 5.4% above (kT/q) ln 8 at 1 uA and 19% above at 10 uA, outside the row. The generator keeps it. A 3x3 and a 5x3 array of it, drawn by the generator as committed at 65d6b60, passed signoff's drc and lvs through a throw-away configuration in a scratch run (not kept).
 
 The wiring of the B units is not quite alike. The B units of the centre column sit under the ea column, and those beside A have a strap on one side only. The coupling from b to an emitter is about the same for each unit, 2.4 fF for A against 2.3 fF for each B unit in the small example. These and the table below are from the extraction of the sign-off run at commit 65d6b60, which extracts wiring capacitance alone (`parasitics = "c"`), because Magic's resistance extraction can fail on a cell with no MOS device.
 
@@ -426,7 +426,7 @@ The wiring of the B units is not quite alike. The B units of the centre column s
 | pnp_bias_small | 2.43 | 18.62 | 34.83 | 1.08 | 0.75 | 2.46 | 60.17 |
 | pnp_bias_large | 2.81 | 53.86 | 78.48 | 2.06 | 1.38 | none | 138.6 |
 
-Magic extracts no capacitance from eb to vss in the large example, though it finds 2.46 fF in the small one. A separate Magic extraction of the same GDS gave the same result, and the cause was not found. At DC it does not matter.
+Magic extracts no capacitance from eb to vss in the large example, though it finds 2.46 fF in the small one. A separate Magic extraction of the same GDS in a scratch run (not kept) gave the same result, and the cause was not found. At DC it does not matter.
 
 ### Testbench
 
