@@ -1,0 +1,44 @@
+v {xschem version=3.4.5 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -80 60 -80 {}
+L 4 -60 80 60 80 {}
+L 4 -60 -80 -60 80 {}
+L 4 60 -80 60 80 {}
+L 4 -80 -60 -60 -60 {}
+B 5 -82.5 -62.5 -77.5 -57.5 {name=padp dir=in}
+T {padp} -55 -64 0 0 0.2 0.2 {}
+L 4 -80 -40 -60 -40 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=padn dir=in}
+T {padn} -55 -44 0 0 0.2 0.2 {}
+L 4 -80 -20 -60 -20 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=ibias dir=in}
+T {ibias} -55 -24 0 0 0.2 0.2 {}
+L 4 60 -60 80 -60 {}
+B 5 77.5 -62.5 82.5 -57.5 {name=dp dir=out}
+T {dp} 55 -64 0 1 0.2 0.2 {}
+L 4 60 -40 80 -40 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=dn dir=out}
+T {dn} 55 -44 0 1 0.2 0.2 {}
+L 4 60 -20 80 -20 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=lowp dir=out}
+T {lowp} 55 -24 0 1 0.2 0.2 {}
+L 4 60 0 80 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=lown dir=out}
+T {lown} 55 -4 0 1 0.2 0.2 {}
+L 4 60 20 80 20 {}
+B 5 77.5 17.5 82.5 22.5 {name=vddio dir=inout}
+T {vddio} 55 16 0 1 0.2 0.2 {}
+L 4 60 40 80 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=vdd dir=inout}
+T {vdd} 55 36 0 1 0.2 0.2 {}
+L 4 60 60 80 60 {}
+B 5 77.5 57.5 82.5 62.5 {name=vss dir=inout}
+T {vss} 55 56 0 1 0.2 0.2 {}
+T {@symname} -55 -94 0 0 0.2 0.2 {}
+T {@name} -55 84 0 0 0.2 0.2 {}
