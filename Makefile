@@ -14,6 +14,9 @@ CELLS := ratioed_inverter_small ratioed_inverter_large \
 	centroid_pair_small centroid_pair_large cascode_mirror_small cascode_mirror_large \
 	mim_array_small mim_array_large trim_string_small trim_string_large \
 	pnp_bias_small pnp_bias_large dnwell_ring_small dnwell_ring_large
+# The guard's own cells, drawn by the same generators but not examples of
+# the library, so signoff/primitives.toml does not list them.
+GUARD_CELLS := ratioed_det_p ratioed_det_n
 BENCHES := ratioed pair mirror trim mim pnp
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -23,7 +26,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 all: layouts netlists benches figures
 
-layouts: $(GDS)
+layouts: $(GDS) $(GUARD_CELLS:%=build/gds/%.gds)
 netlists: $(NETLISTS)
 benches: $(BENCHES:%=build/bench/%_tb.spice) system
 

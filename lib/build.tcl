@@ -7,14 +7,16 @@ foreach generator {ratioed_inverter ptap_ring nwell_ring centroid_pair cascode_m
 source $lib/examples.tcl
 
 # An example that wraps another (enclose) reads that one's ports from its
-# saved .mag, so the inner example is drawn and saved first.
+# saved .mag, so the inner example is drawn and saved first. The guard's
+# cells are drawn the same way.
 
 proc build_example {cell} {
-    global examples
-    if {![dict exists $examples $cell]} {
-        error "no example named $cell"
+    global examples guard_cells
+    set cells [dict merge $examples $guard_cells]
+    if {![dict exists $cells $cell]} {
+        error "no example or guard cell named $cell"
     }
-    lassign [dict get $examples $cell] generator params
+    lassign [dict get $cells $cell] generator params
     if {[dict exists $params enclose]} {
         build_example [dict get $params enclose]
     }

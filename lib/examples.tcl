@@ -21,3 +21,13 @@ set examples {
     dnwell_ring_small {dnwell_ring {enclose cascode_mirror_large port vddio}}
     dnwell_ring_large {dnwell_ring {enclose trim_string_small port vddio}}
 }
+
+# GUARD CELLS
+# Cells of the guard itself, not examples of the library: the two cascoded
+# detectors of the detector block (cells/det.sch). Their sizes are those of
+# cells/ratioed_det_p.sch and ratioed_det_n.sch, with the width of each
+# finger given here.
+set guard_cells {
+    ratioed_det_p {ratioed_inverter {nw 4 nl 0.5 nnf 1 pw 1 pl 0.5 pnf 2 pullup starved cascode 1 cw 1 cl 0.5}}
+    ratioed_det_n {ratioed_inverter {nw 4 nl 0.5 nnf 2 pw 1 pl 0.5 pnf 2 pullup starved cascode 1 cw 1 cl 0.5}}
+}

@@ -61,3 +61,25 @@ test ratioed-missing-ramp {a bench without its slow ramp source ends the run wit
     lassign [runDeck no_ramp [standinDeck {} {^vslow }]] code figures log
     list [expr {$code != 0}] [countFigures $figures]
 } -result {1 0}
+
+# GENERATOR
+# The guard's two detectors are drawn with the cascode option, so their top
+# cells label the six ports of cells/ratioed_det_p.sym and ratioed_det_n.sym
+# on metal1. The two examples are drawn without it and have no vcasc.
+proc magPorts {cell} {
+    global root
+    set text [readText [file join $root build mag $cell $cell.mag]]
+    lmap {- layer name} [regexp -all -inline -line {^rlabel (\S+) -?\d+ -?\d+ -?\d+ -?\d+ \d+ (\S+)$} $text] {
+        list $layer $name
+    }
+}
+
+test ratioed-cascode-ports {the guard's detectors label in, vbp, vcasc, out, vddio and vss on metal1} -body {
+    lmap cell {ratioed_det_p ratioed_det_n} {lsort [magPorts $cell]}
+} -result [lrepeat 2 [lmap name {in out vbp vcasc vddio vss} {list metal1 $name}]]
+
+test ratioed-no-cascode {the examples, drawn without the option, have no vcasc} -body {
+    lmap cell {ratioed_inverter_small ratioed_inverter_large} {
+        expr {"vcasc" in [lmap port [magPorts $cell] {lindex $port 1}]}
+    }
+} -result {0 0}

@@ -25,8 +25,9 @@ The detector of the guard is a ratioed inverter on vddio whose input NMOS faces 
 | Parameter | Default | Meaning |
 | --- | --- | --- |
 | nw, nl, nnf | 4, 0.5, 2 | input NMOS finger width, length (um) and fingers |
-| pw, pl | 1, 1 | pull-up PMOS width and length (um), one finger |
+| pw, pl, pnf | 1, 1, 1 | pull-up PMOS finger width, length (um) and fingers |
 | pullup | starved | `starved`: the PMOS gate is the bias input vbp; `long`: the PMOS gate is tied to vss |
+| cascode, cw, cl | 0, 1, 0.5 | `1` adds a one-finger cascode NMOS of width cw and length cl (um) between the input drains and out, its gate on the input vcasc |
 
 The long pull-up is the form the plan started from. It gives 1.5 uA into the detector node, which is far too slow for the scenario-1 undershoot (design review, finding 2). The starved form takes its gate from a mirror, so the NMOS ratio against the bias sets the trip and the bias current sets the speed.
 
@@ -34,6 +35,17 @@ The long pull-up is the form the plan started from. It gives 1.5 uA into the det
 | --- | --- | --- | --- | --- | --- |
 | ratioed_inverter_small | W = 8 (2 x 4), L = 0.5 | W = 1, L = 1, gate on vbp | in, vbp, out, vddio, vss | 3.58 x 13.89 | 49.7 |
 | ratioed_inverter_large | W = 40 (8 x 5), L = 0.5 | W = 0.42, L = 20, gate on vss | in, out, vddio, vss | 23.54 x 13.81 | 325.1 |
+
+### Cascode option
+
+With `cascode 1` the cascode NMOS sits in a p-tap ring of its own on top of the input NMOS's ring. A metal1 bar across the meeting rings joins the input drains to its source, and its drain rises to the output bar. Its gate contact is on the top side and leaves by via1 and metal2 to the metal1 port vcasc on the right. With the default `cascode 0` the two examples are drawn as before, and a layer-by-layer XOR of their GDS before and after the option was added is empty.
+
+The guard's detector block (cells/det.sch) uses two cells drawn with it, listed in lib/examples.tcl as guard cells and built by `make layouts` (GUARD_CELLS in the Makefile). Both have the ports in, vbp, vcasc, out, vddio and vss. Their sizes are the bounding boxes of build/gds/CELL.gds and the areas signoff's CELL.area_um2; the two are the same size because the pull-up sets the width and both input NMOS have 4 um fingers.
+
+| Guard cell | Input NMOS | Cascode NMOS | Pull-up | Size (um) | Area (um2) |
+| --- | --- | --- | --- | --- | --- |
+| ratioed_det_p | W = 4, L = 0.5 | W = 1, L = 0.5, gate on vcasc | W = 2 (2 x 1), L = 0.5, gate on vbp | 3.87 x 17.16 | 66.4 |
+| ratioed_det_n | W = 8 (2 x 4), L = 0.5 | W = 1, L = 0.5, gate on vcasc | W = 2 (2 x 1), L = 0.5, gate on vbp | 3.87 x 17.16 | 66.4 |
 
 ### Testbench
 
