@@ -21,14 +21,18 @@ BENCHES := ratioed pair mirror trim mim pnp
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
+# The guard's schematic netlist holds every block below it.
+GUARD_BLOCKS := guard det window ratioed_det_p ratioed_det_n
+GUARD_BENCHES := trip
+
 .PHONY: all layouts netlists benches system figures bench plots trim-plot tests test signoff clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists benches figures
 
 layouts: $(GDS) $(GUARD_CELLS:%=build/gds/%.gds)
-netlists: $(NETLISTS)
-benches: $(BENCHES:%=build/bench/%_tb.spice) system
+netlists: $(NETLISTS) $(GUARD_BLOCKS:%=build/netlist/%.spice)
+benches: $(BENCHES:%=build/bench/%_tb.spice) $(GUARD_BENCHES:%=build/bench/%_tb.spice) system
 
 # LAYOUT
 # Each cell is drawn in a folder of its own, because the kit's device
@@ -61,10 +65,14 @@ build/bench/%_tb.spice: benches/$$*/$$*_tb.sch cells/xschemrc $(wildcard cells/*
 # SYSTEM TESTBENCH
 # One schematic gives a deck for each stimulus and pad fill. The stimulus
 # and the fill are chosen when the schematic is netlisted.
+# The guard fill has control decks of its own (STIMULUS_guard.control).
 SYSTEM_BENCHES := eop_none eop_standin jk_none jk_standin
-SYSTEM_DECKS := $(SYSTEM_BENCHES:%=build/bench/system_%.spice)
+GUARD_SYSTEM_BENCHES := eop_guard jk_guard
+SYSTEM_DECKS := $(SYSTEM_BENCHES:%=build/bench/system_%.spice) \
+	$(GUARD_SYSTEM_BENCHES:%=build/bench/system_%.spice)
 SYSTEM_INPUTS := build/bench/system_eop.stim build/bench/system_jk.stim \
-	build/bench/pad_fill_none.spice build/bench/pad_fill_standin.spice
+	build/bench/pad_fill_none.spice build/bench/pad_fill_standin.spice \
+	build/bench/pad_fill_guard.spice
 
 system: $(SYSTEM_DECKS) $(SYSTEM_INPUTS)
 
@@ -72,13 +80,14 @@ build/bench/system_%.stim: benches/system/stimulus.tcl
 	@mkdir -p build/bench
 	tclsh $< $* $@
 
-build/bench/pad_fill_%.spice: benches/system/pad_fill_%.sch cells/xschemrc
+build/bench/pad_fill_%.spice: benches/system/pad_fill_%.sch cells/xschemrc $(wildcard cells/*.sch cells/*.sym)
 	@mkdir -p build/bench build/home/.xschem
 	$(XSCHEM) -o build/bench $<
 	@test -s $@
 
 $(SYSTEM_DECKS): TOP_IS_SUBCKT := 0
-$(SYSTEM_DECKS): XSCHEM_VARS = ; set bench_stimulus $(word 1,$(subst _, ,$*)); set bench_fill $(word 2,$(subst _, ,$*))
+$(SYSTEM_DECKS): XSCHEM_VARS = ; set bench_stimulus $(word 1,$(subst _, ,$*)); set bench_fill $(word 2,$(subst _, ,$*)); \
+	set bench_control $(word 1,$(subst _, ,$*))$(if $(filter guard,$(word 2,$(subst _, ,$*))),_guard)
 $(SYSTEM_DECKS): build/bench/system_%.spice: benches/system/system_tb.sch cells/xschemrc \
 		$(wildcard benches/system/*.sym benches/system/*.sch)
 	@rm -rf build/bench/$*
@@ -148,6 +157,7 @@ tests: benches
 
 test: layouts netlists benches tests
 	signoff run signoff/primitives.toml
+	signoff run signoff/guard.toml
 
 signoff: test
 

@@ -42,7 +42,7 @@ C {lab_pin.sym} 20 -330 0 1 {name=l6 lab=vddio}
 C {lab_pin.sym} -20 -300 0 0 {name=l7 lab=ibias}
 C {lab_pin.sym} 20 -300 0 1 {name=l8 lab=vddio}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -160 0 0 {name=mnt
-L=1
+L=3
 W=0.42
 nf=1
 mult=1

@@ -56,4 +56,4 @@ C {lab_pin.sym} 1180 -130 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {gnd.sym} 1180 -70 0 0 {name=l42 lab=0}
 C {code_shown.sym} -700 -300 0 0 {name=stimulus only_toplevel=true value="tcleval(.include build/bench/system_$::bench_stimulus.stim
 .include build/bench/pad_fill_$::bench_fill.spice
-.include benches/system/$::bench_stimulus.control)"}
+.include benches/system/$::bench_control.control)"}
