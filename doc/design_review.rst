@@ -3,7 +3,7 @@ Design review
 
 Letkick watches both pads of a full-speed pair and answers the two single-ended edges of the EOP with a shaped, current-limited charge. Scenario 1 (J to SE0) injects into both pads, and scenario 2 (SE0 to J) drains padp and injects into padn. This note keeps every fault found against that design, the rule that closes it, and the check that holds it.
 
-Nothing of the guard is built yet. The nine primitive generators (doc/library.md) and the system testbench with its disabled reference exist, so most checks named here are still to come. Each of those stands in the pending list under the key given in the last column, and a row leaves that list only when its check has run and passed.
+The nine primitive generators (doc/library.md), the system testbench with its disabled reference, and the guard's detector and window blocks in the top schematic exist (doc/guard.md). Most checks named here are still to come. Each of those stands in the pending list under the key given in the last column, and a row leaves that list only when its check has run and passed.
 
 Findings of the design review
 -----------------------------
@@ -63,7 +63,7 @@ The twelve findings of "Design review of the Letkick plan" were all fixed in the
      - Swapping the two detectors' sizes never opened a J/K window, because the pads are never both below 0.76 V in traffic. Halving every device of a leg kept its ratio and its current. An RC short could void the eop run through a failed trim search, a layout fault voids any probe of an unlabelled inner net, and a void run is no catch.
      - medium
      - The faults are defined exactly: sizes exchanged inside each detector, and only the output branch of the padp sink leg halved. A trim search that misses keeps its end-of-range code and prints its figures. The eop testbench probes only nets labelled in the top cell. Each fault is run once at tt and listed only when report.json shows its row failing on a measured figure.
-     - Not yet. The five planted faults of Release 3 (plan:fault:w_halved, plan:fault:rc_shorted, plan:fault:mirror_opened, plan:fault:ratios_swapped, plan:fault:ring_deleted).
+     - Not yet. In part. The ratios-swapped fault is listed in signoff/guard.toml and fails jk_quiet on a measured jk.windows (finding 20 below). The other four faults wait for the legs and the layout, Release 3 (plan:fault:w_halved, plan:fault:rc_shorted, plan:fault:mirror_opened, plan:fault:ring_deleted).
    * - 10
      - On the first estimates the jk runs alone took 96 to 180 CPU minutes and the whole CI run 264 to 504, so CI could not finish in 60 minutes on two cores, and one jk deck could reach signoff's 30-minute limit per run.
      - high
@@ -124,3 +124,48 @@ Cases of the second review
      - medium
      - Power-good resets the FSM, counter, synchronisers and end latch, and the legs are freed only once that reset is done. The modes testbench starts the flops in the armed state.
      - Not yet. fsm and bias blocks and the modes testbench, Release 2 (plan:case:powerup_reset).
+
+Findings of the third review
+----------------------------
+
+The third review of "Design review of the Letkick plan" read the move of the window into the 3.3 V domain and found six faults, numbered 19 to 24 there. Each was fixed in the plan. Release 2 has built the detector and window blocks and the guard's top schematic (doc/guard.md), so findings 19, 20 and 23 now have a run behind them. The others wait for blocks that are not built yet and stand in the pending list under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 32 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - A window gate on vddio switches near 1.5 V, so the starved ratioed node would have to swing about twice as far as to a level-down gate. At ss_cold_low the detector alone would take 5.5 to 7 ns, and the fire would come after the scenario-1 undershoot peak.
+     - high
+     - The ratioed node drives one small thick-oxide inverter skewed to switch near 0.9 V, and its full-swing output feeds the window and the level-down. A cascode hides the input NMOS's drain. A chain of the window's gates is measured at ss_cold_low before the split of the budget is taken as settled.
+     - eop.fire1_ns on the guard's eop deck, J-ended and K-ended EOP, at the three CI corners and both rise times (doc/guard.md). FIRE1_SS_4N
+   * - 20
+     - With 4 ns edges both pads sit below a 2 V trip for only about 1 ns at each J/K transition, so the ratios-swapped fault might not fail jk_quiet.
+     - high
+     - The faulted DC trip is stated and the fault is run at tt before it is listed. A miss stays listed and the detector is not weakened to catch it.
+     - The [[fault]] ratios_swapped of signoff/guard.toml. With the sizes exchanged the cascoded detectors trip at 1.07 V (padp) and 1.38 V (padn) at tt and at 1.18 V and 1.66 V at ss_cold_low. The fault opens no window at tt or ff_hot_high and FAULT_SS windows at ss_cold_low, where jk_quiet fails on the measured jk.windows.
+   * - 21
+     - The bus reset after an attach is a driven J-to-SE0 edge, so the window fires there as designed, and a detach.fires that counted every fire would read 1 against 0.
+     - high
+     - detach.fires counts fires only while no driver drives the pads (the decay, the attach and the release after the reset). The fire at the reset is printed as detach.reset_fires.
+     - Not yet. The detach testbench, Release 2 (plan:case:detach_reset_fire, guard:spec:detach_quiet).
+   * - 22
+     - A scenario-1 fire never reaches the FSM, so en falling 5 ns into it would stop the bias and cut both 5 mA legs at once, a kick of about 0.4 V.
+     - high
+     - The bias-off request waits in the vddio domain until every leg's latched fire state has cleared.
+     - Not yet. The modes testbench drops en 5 ns into a J-to-SE0 fire as well, Release 2 (plan:case:en_drop_scenario1, guard:spec:enable_drop).
+   * - 23
+     - eop.fire1_ns would probe a net inside a block, which signoff cannot map under a layout fault.
+     - low
+     - fire1 and fire2 are labelled in the top cell.
+     - In part. fire1 is a labelled net of cells/guard.sch, and the eop deck probes it there (xdut.xguard.fire1). The probe under the mirror-opened layout fault waits for Release 3 (plan:case:fire1_label_fault). fire2 comes with the comparator (plan:block:cmp).
+   * - 24
+     - Power-up was tested only with the bus in J, where the window cannot fire, and the window's hold-off latch and memory of a driven J or K were outside the power-good reset.
+     - low
+     - Power-good clears the latch and the memory. The modes testbench powers up in both orders with the pads in SE0 and raises en in SE0.
+     - In part. The window takes pgood, and pgood low clears its latch and memory and blocks a fire (tests/window.test). The power-up runs wait for the bias block and the modes testbench, Release 2 (plan:case:powerup_in_se0, guard:spec:powerup_quiet).

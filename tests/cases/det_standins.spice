@@ -1,0 +1,12 @@
+* The ratioed node of the guard as a ramp from np_low to np_high at np_slope
+* V/ns, starting at 12 ns. ibias_det is given a DC path, because the deck's
+* bias source would otherwise leave it floating.
+
+.subckt guard padp padn clk en trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] cal ibias_det driven pgood slow vddio vdd vss
+rbias ibias_det vss 100k
+xdet vss det_standin
+.ends
+
+.subckt det_standin vss
+vnp np vss pwl(0 {np_low} 12n {np_low} {12n + (np_high - np_low) / np_slope * 1n} {np_high})
+.ends
