@@ -23,22 +23,22 @@ The twelve findings of "Design review of the Letkick plan" were all fixed in the
      - At tt with 4 ns edges the scenario-2 legs were released about 8 ns into the edge, while the overshoot peaks near 18 ns. A profile that short cut the excess by about 19%, against the 40% required.
      - high
      - The padp sink and padn source legs stay at full current for at least 20 ns after the comparator trip, timed by the trimmed time base. They are released over their RC only after that hold and after the upper detector has seen padp above 2.5 V.
-     - Not yet. overshoot_cut at 4 ns and the stretch row drain_hold on the eop testbench, Release 2 (plan:row:overshoot_cut, plan:row:drain_hold).
+     - Not yet. overshoot_cut at 4 ns and the stretch row drain_hold on the eop testbench, Release 2 (guard:spec:overshoot_cut, plan:stretch:drain_hold).
    * - 2
      - A long-channel pull-up of a few uA needs 10 to 20 ns to lift the detector output to the level-down threshold, and the falling pad drags the node back. The undershoot peaks 8 ns after the crossing, so the injection came too late. A 400 mV trip cannot be had at speed with a g5v0d10v5 input, which would sit deep in subthreshold.
      - high
      - The detector node is kept small and its pull-up is starved by a mirrored bias of a few uA, so the ratio sets the trip and the bias sets the speed. The tt trip is aimed at 0.5 to 0.8 V. The path from the Vt1 crossing to 50% of the source-leg limit gets 4 ns at ss_cold_low.
-     - In part by the ratioed inverter testbench, which prints the trip (ratioed.trip_mv, stretch row detector_trip) and the delay to a level-down threshold on a ramp falling to -0.7 V (ratioed.delay_ns). The full path waits for undershoot_cut and the stretch row scenario1_latency, Release 2 (plan:row:undershoot_cut, plan:row:scenario1_latency).
+     - In part by the ratioed inverter testbench, which prints the trip (ratioed.trip_mv, stretch row detector_trip) and the delay to a level-down threshold on a ramp falling to -0.7 V (ratioed.delay_ns). The detector and window of the guard fire within 1.10 to 1.62 ns of the trip crossing at the CI corners (eop.fire1_ns, doc/guard.md). The path to the leg current waits for undershoot_cut and the stretch row scenario1_latency, Release 2 (guard:spec:undershoot_cut, plan:stretch:scenario1_latency).
    * - 3
      - The XNOR pulsed on both edges of the OR. At the SE0-to-J edge it fed padp while the sink drained it, and in a one-bit EOP it injected into an overshooting padp. On an empty port or a detach the decaying pad fired the legs, the charge lifted the pads back over the trip, and the cycle repeated about every 0.9 us.
      - high
      - The pulse is gated to the falling edge of the OR and needs the upper detector to have seen padp above 2.5 V within the last 30 ns. After a fire the window is held off until J returns, and the padp source leg is blocked while the FSM is armed.
-     - Not yet. dribble_no_harm on the one-bit EOP of the eop testbench and detach_quiet on the detach testbench, Release 2 (plan:row:dribble_no_harm, plan:row:detach_quiet).
+     - Not yet. dribble_no_harm on the one-bit EOP of the eop testbench and detach_quiet on the detach testbench, Release 2 (guard:spec:dribble_no_harm, guard:spec:detach_quiet).
    * - 4
      - An RC ramp on the switch gate gives a fall no more than about 2.2 times its rise at tt, where the calibrated profile needs 7.5. Sized for the slow fall, the switch never turned on inside the window. A window figure taken at the gate node read within 1% while the real release moved by -23% to +32%.
      - high
      - The switch turns on through a low-resistance path and is released through the trimmed RC. rcwin.window_ns is taken on the leg current, from the fire edge to the current falling through 50% of its limit.
-     - Not yet. rc_window on the rcwin testbench, and the rise and fall figures of the leg testbench, Release 2 (plan:row:rc_window, plan:bench:leg).
+     - Not yet. rc_window on the rcwin testbench, and the rise and fall figures of the leg testbench, Release 2 (guard:spec:rc_window, plan:bench:leg).
    * - 5
      - A delta-VBE current alone runs from 0.70 of its tt value at ss_cold_low to 1.47 at ff_hot_high. Sized for the padn cut at ss_cold_low, the padn source leg would give about 17 mA at ff_hot_high in scenario 1, more than the 15 mA that the calibration found worse than no guard.
      - high
@@ -48,7 +48,7 @@ The twelve findings of "Design review of the Letkick plan" were all fixed in the
      - At ss_cold_low with 4 ns edges the padn minimum falls inside the padp edge. Comparator slew, the level-down, the FSM gates and the shift back to 3.3 V took about 5 ns, so the ramp began after the minimum. Even an ideal source started at the edge reached only a 36% cut.
      - high
      - start is shifted into the 3.3 V domain while SE0 lasts, and the comparator gets its full bias only while armed. Its output fires the padp sink and padn source legs directly in the 3.3 V domain, within 2 ns of the skew crossing at ss_cold_low.
-     - Not yet. undershoot_cut at ss_cold_low and the stretch row scenario2_latency, Release 2 (plan:row:scenario2_latency).
+     - Not yet. undershoot_cut at ss_cold_low and the stretch row scenario2_latency, Release 2 (plan:stretch:scenario2_latency).
    * - 7
      - With 4 ns edges the comparator's end pulse lasts about 8 ns, well under the 20.8 ns clock period, so a Mealy output saw it on only about 38% of EOPs. The comparator then stayed armed into the next packet and fired on its first K-to-J edge.
      - high
@@ -58,7 +58,7 @@ The twelve findings of "Design review of the Letkick plan" were all fixed in the
      - A count over every terminal pair could not reach zero at any corner. Each undershoot forward-biases the pad-facing NMOS drains, a J at 3.3 V does the same to the PMOS drains when vddio is 2.97 V, and ff_hot_high puts 1.98 V on core devices that the PDK models only to 1.95 V.
      - high
      - Only oxide and drain stress is counted: 1.98 V on core devices, 5.5 V gate and 10.5 V drain on g5v0d10v5 devices, held for at least 0.2 ns. Pad junction forward bias is printed as eop.soa_forward_mv and counted nowhere. The datasheet states the PDK's 1.95 V model limit.
-     - In part. tools/soa.tcl counts oxide and drain stress with the 0.2 ns rule and prints the pad junction forward bias, with tests/soa.test holding a case just past each limit. It runs as the post script of the stand-in system testbench, which counts 0 at the three CI corners (doc/bench.md). The rows device_stress and device_stress_traffic wait for the guard, Release 2 (plan:row:device_stress, plan:row:device_stress_traffic).
+     - In part. tools/soa.tcl counts oxide and drain stress with the 0.2 ns rule and prints the pad junction forward bias, with tests/soa.test holding a case just past each limit. It runs as the post script of the stand-in system testbench, which counts 0 at the three CI corners (doc/bench.md). The rows device_stress and device_stress_traffic wait for the guard, Release 2 (guard:spec:device_stress, guard:spec:device_stress_traffic).
    * - 9
      - Swapping the two detectors' sizes never opened a J/K window, because the pads are never both below 0.76 V in traffic. Halving every device of a leg kept its ratio and its current. An RC short could void the eop run through a failed trim search, a layout fault voids any probe of an unlabelled inner net, and a void run is no catch.
      - medium
@@ -73,12 +73,12 @@ The twelve findings of "Design review of the Letkick plan" were all fixed in the
      - With vddio up before vdd the cross-coupled level shifters wake in an unknown state and a source leg can come up on. Dropping en during a fire stopped the bias and cut a 10 mA leg in about 1 ns, which kicked padn by about 1.3 V.
      - medium
      - A power-good hold in the vddio domain keeps every leg off and the level shifters defined until both supplies are up. en acts only in idle, and a fire in progress is released over its RC before the bias stops.
-     - Not yet. powerup_quiet and enable_drop on the modes testbench, Release 2 (plan:row:powerup_quiet, plan:row:enable_drop).
+     - Not yet. powerup_quiet and enable_drop on the modes testbench, Release 2 (guard:spec:powerup_quiet, guard:spec:enable_drop).
    * - 12
      - At 4 ns the deepest disabled undershoot is the scenario-2 padn one (-1.02 V). A single cut taken over both edges therefore let a scenario-1 cut of 8% pass.
      - medium
      - eop.us_cut_pct is printed once for each pad and edge that undershoots, and each is judged on its own.
-     - In part. The system testbench prints the disabled undershoot of each pad at each edge (J-SE0, K-SE0 and SE0-J) and stops when one is under 50 mV. The cut waits for undershoot_cut on the eop testbench, Release 2 (plan:row:undershoot_cut).
+     - In part. The system testbench prints the disabled undershoot of each pad at each edge (J-SE0, K-SE0 and SE0-J) and stops when one is under 50 mV. The cut waits for undershoot_cut on the eop testbench, Release 2 (guard:spec:undershoot_cut).
 
 Cases of the second review
 --------------------------
@@ -103,7 +103,7 @@ Cases of the second review
      - An EOP can follow a K bit, and every handshake packet ends in K, because its PID and complement hold four zeros and NRZI brings the line back to the state in which SYNC ended. At the K-to-SE0 edge padn falls while padp is already low, the mirror of scenario 1 with the same kick. padp was last high several bits earlier, so the 30 ns qualification blocks the window and neither source leg fires. Both EOPs of the eop stimulus follow a J.
      - high
      - The window is qualified by a recent driven J or a recent driven K, which needs an upper detector on padn matching the one on padp. The eop stimulus contains a K-ended EOP, and its undershoots are judged under undershoot_cut.
-     - In part. The eop stimulus of the system testbench holds a K-ended EOP, and its disabled undershoots are printed (doc/bench.md). The window and upper blocks come in Release 2 (plan:case:k_ended_eop).
+     - In part. The eop stimulus of the system testbench holds a K-ended EOP, and its disabled undershoots are printed (doc/bench.md). The window fires once on a K-to-SE0 edge (tests/window.test), and the guard's eop deck times that fire (eop.fire1_ns, doc/guard.md). driven comes from the testbench until the padn upper detector exists, Release 2 (plan:case:k_ended_eop).
    * - 3
      - trim[5:0] is an input, and nothing in the guard times its RC against clk or reports it, so a real part has no way to find its code. The rcwin testbench finds the code from a fixed fire pulse and an internal leg current, neither of which a user can reach, so rc_window passes while silicon runs at 0.74 to 1.35 of the nominal RC. The hold can then shrink to about 15 ns, ahead of the 18 ns overshoot peak, and the bias current trimmed by the same code is off too.
      - high
@@ -143,12 +143,12 @@ The third review of "Design review of the Letkick plan" read the move of the win
      - A window gate on vddio switches near 1.5 V, so the starved ratioed node would have to swing about twice as far as to a level-down gate. At ss_cold_low the detector alone would take 5.5 to 7 ns, and the fire would come after the scenario-1 undershoot peak.
      - high
      - The ratioed node drives one small thick-oxide inverter skewed to switch near 0.9 V, and its full-swing output feeds the window and the level-down. A cascode hides the input NMOS's drain. A chain of the window's gates is measured at ss_cold_low before the split of the budget is taken as settled.
-     - eop.fire1_ns on the guard's eop deck, J-ended and K-ended EOP, at the three CI corners and both rise times (doc/guard.md). FIRE1_SS_4N
+     - eop.fire1_ns on the guard's eop deck, J-ended and K-ended EOP, at the three CI corners and both rise times (doc/guard.md). At ss_cold_low with 4 ns edges it is 1.10 ns for the J-ended and 1.31 ns for the K-ended EOP, against 2 ns, and at most 1.62 ns anywhere (tt, 4 ns).
    * - 20
      - With 4 ns edges both pads sit below a 2 V trip for only about 1 ns at each J/K transition, so the ratios-swapped fault might not fail jk_quiet.
      - high
      - The faulted DC trip is stated and the fault is run at tt before it is listed. A miss stays listed and the detector is not weakened to catch it.
-     - The [[fault]] ratios_swapped of signoff/guard.toml. With the sizes exchanged the cascoded detectors trip at 1.07 V (padp) and 1.38 V (padn) at tt and at 1.18 V and 1.66 V at ss_cold_low. The fault opens no window at tt or ff_hot_high and FAULT_SS windows at ss_cold_low, where jk_quiet fails on the measured jk.windows.
+     - The [[fault]] ratios_swapped of signoff/guard.toml. With the sizes exchanged the cascoded detectors trip at 1.07 V (padp) and 1.38 V (padn) at tt and at 1.18 V and 1.66 V at ss_cold_low. In the fault run of `signoff run signoff/guard.toml` at commit e1a529e the faulted guard opens 7 windows at tt and 14 at ss_cold_low and none at ff_hot_high, so jk_quiet fails on the measured jk.windows.
    * - 21
      - The bus reset after an attach is a driven J-to-SE0 edge, so the window fires there as designed, and a detach.fires that counted every fire would read 1 against 0.
      - high

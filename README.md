@@ -18,20 +18,20 @@ The guard is built from a library of Magic primitives. Each generator in lib/ is
 
 The system testbench (benches/system/) reproduces the choke's kick at the pads with no guard. It holds the far-end TX, the traces, the connector, the choke and the RX of the plan, and a slot at the pads that takes either nothing or a stand-in of the pad-facing leg devices held off. doc/bench.md has its disabled figures at the three CI corners.
 
-The guard is not built yet. signoff/pending lists every item still open.
+The guard's top schematic (cells/guard.sch) holds the detector and window blocks so far, and signoff/guard.toml judges it against the locked guard specification on its schematic. doc/guard.md has its design and figures. signoff/pending lists every item still open.
 
 ## Use
 
     make           # draw every layout, netlist every schematic, print the library's and the testbench's figures at tt
-    make test      # the project's own tests, then sign-off of the library
+    make test      # the project's own tests, then sign-off of the library and of the guard
     make bench     # the disabled testbench at the three CI corners, both rise times and three TX resistances
     make plots     # pad waveforms for doc/bench.md (needs rsvg-convert from Debian's librsvg2-bin)
     make trim-plot # resistance against code of both trim strings at the three corners, for doc/library.md (needs rsvg-convert)
 
-Everything is built into build/. Figures of the library and the run that made each are in doc/library.md, the testbench's in doc/bench.md, and CI times in doc/ci.md.
+Everything is built into build/. Figures of the library and the run that made each are in doc/library.md, the testbench's in doc/bench.md, the guard's in doc/guard.md, and CI times in doc/ci.md.
 
 ## Tools
 
 The PDK (sky130A, from $PDK_ROOT, default /opt/pdk) is read at build time and nothing of it is copied here. The flow needs Magic 8.3, xschem 3.4, ngspice 45, netgen 1.5, KLayout 0.30, tclsh 8.6 with tcltest, GNU make, and `signoff`.
 
-`signoff` is the project's sign-off. It runs DRC, LVS, extraction and the testbenches on the extracted netlists at the corners of the locked specification (signoff/*.limits.toml). Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure is on signoff/pending and is not a sign-off.
+`signoff` is the project's sign-off. It runs DRC, LVS, extraction and the testbenches on the extracted netlists at the corners of the locked specification (signoff/*.limits.toml). Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure is on signoff/pending and is not a sign-off. The guard's run ends SIGNOFF OPEN until every block, testbench and the layout exist.

@@ -1,0 +1,113 @@
+# Guard
+
+The guard's top schematic is cells/guard.sch. It holds the detector block (cells/det.sch) and the scenario-1 window (cells/window.sch) so far, and grows block by block through Release 2. Every port of the plan is on the top already. The pins of blocks that are not built yet are left open in the top cell, and the testbench drives the three inputs that later blocks will drive.
+
+| Port | Direction | Domain | Now |
+| --- | --- | --- | --- |
+| padp, padn | inout | pad | detector gates |
+| vddio, vdd, vss | supply | 3.3 V, 1.8 V, ground | |
+| clk, en, trim[5:0], cal | input | 1.8 V | open, wait for the FSM, the bias block and the RC replica |
+| slow | output | 1.8 V | open, waits for the RC replica |
+| ibias_det | input | 3.3 V | pull-up bias, a current drawn out of the detector's diode (5 uA in every testbench) until the bias block drives it |
+| driven | input | 3.3 V | a driven J or K seen now, held high by the testbench until the upper detectors drive it |
+| pgood | input | 3.3 V | power-good, low resets the window, held high by the testbench until the bias block drives it |
+
+The scenario-1 fire signal is the net fire1, labelled in the top cell. The level-down copies of the detector outputs for the FSM are the nets lowp and lown.
+
+## Detector block
+
+Each detector is a ratioed inverter on vddio whose input NMOS faces the pad. A cascode NMOS sits between the input drain and the ratioed node, and the pull-up is a PMOS starved by a mirror of the bias current. The ratio of the input NMOS to the pull-up current sets the trip. The ratioed node (np, nn) carries exactly one load, a thick-oxide inverter skewed to switch near 0.9 V, whose full-swing output (dp, dn) drives the window and a level-down inverter on vdd.
+
+The cascode gate vcasc comes from a wide-swing bias branch: a PMOS from the same mirror feeds a diode-connected NMOS of L = 3 stacked on an NMOS whose gate is also vcasc. vcasc is 1.48 V at tt. A shorter diode left the cascode too little overdrive, and in mismatch samples the node could no longer be pulled below the skewed inverter's threshold with the pad high, which moved the trip by up to 0.5 V.
+
+The two detectors differ only in the width of the input NMOS, so Vt2 sits below Vt1 by the logarithm of a 2:1 ratio. Total widths of 16 to 20 um at L = 0.5 with four fingers are avoided, because the PDK's model bin there stops ngspice (Pclm negative).
+
+| Device | Cell | Type | W (um) | L (um) | Fingers |
+| --- | --- | --- | --- | --- | --- |
+| input NMOS, padp | ratioed_det_p | nfet_g5v0d10v5 | 4 | 0.5 | 1 |
+| input NMOS, padn | ratioed_det_n | nfet_g5v0d10v5 | 8 | 0.5 | 2 |
+| cascode | both | nfet_g5v0d10v5 | 1 | 0.5 | 1 |
+| pull-up | both | pfet_g5v0d10v5 | 2 | 0.5 | 2 |
+| bias diode (mpb) | det | pfet_g5v0d10v5 | 1 | 0.5 | 1 |
+| vcasc feed (mpc) | det | pfet_g5v0d10v5 | 0.42 | 0.5 | 1 |
+| vcasc diode (mnt) | det | nfet_g5v0d10v5 | 0.42 | 3 | 1 |
+| vcasc foot (mnb) | det | nfet_g5v0d10v5 | 1 | 0.5 | 1 |
+| skewed inverter | det | nfet / pfet_g5v0d10v5 | 1 / 0.42 | 0.5 | 1 |
+| level-down inverter on vdd | det | nfet / pfet_g5v0d10v5 | 0.42 / 0.84 | 0.5 | 1 |
+
+The two ratioed cells are drawn by the ratioed inverter generator with its cascode option (doc/library.md) and pass DRC and LVS in signoff/guard.toml ahead of the guard's layout.
+
+## Window
+
+The window is built from static g5v0d10v5 gates on vddio (76 devices) and draws no static current. The fire path is one NOR3 of dp, dn and an enable, followed by two inverters that drive fire1. The enable is a NAND4 of the delayed OR, the memory of a driven J or K, the inverted hold-off and pgood, so it is settled before the edge and stays off the critical path.
+
+- The delayed OR comes from se0 = NOR2(dp, dn) through five inverters of L = 0.9. It sets the fire pulse to about 2 ns.
+- The memory of a driven J or K is set at once by driven and decays through a W = 0.42, L = 20 PMOS into a MOS capacitor. It holds about 32 ns at tt after driven falls. pgood low clears it at once.
+- The hold-off latch sets once SE0 has lasted past the pulse and clears when J has been seen for about 9.5 ns, or when pgood is low. The J filter keeps a short dp excursion inside an SE0 from clearing the latch, because such an excursion is a J to the detectors.
+- Both fire stacks of the NOR3 are split in two, with dp and dn swapped, so the J-ended and K-ended edges see the same delay.
+
+A chain of the window's gates was measured before the split of the budget was settled. The decks were standalone scratch decks of g5v0d10v5 gates at trial sizes (inverter N 1 / P 2, NOR3 N 1 / P 4, L = 0.5), each with a fan-out of two of itself, and are not kept in the repository.
+
+| Gate, fan-out of two (ps) | tt fall | tt rise | ss_cold_low fall | ss_cold_low rise |
+| --- | --- | --- | --- | --- |
+| inverter | 96 | 115 | 101 | 126 |
+| NOR3, input next to the output | 191 | 222 | 200 | 243 |
+| NOR3, input next to vddio | 276 | 299 | 279 | 334 |
+
+The gates are only about 10% slower at ss_cold_low than at tt, so the window takes a small part of the 2 ns. In the same scratch decks the finished window took 255 ps from dp falling through vddio/2 to fire1 rising through vddio/2 at ss_cold_low, with 20 fF on fire1 and dp driven by a copy of the skewed inverter.
+
+## Figures
+
+Unless named otherwise, the figures below come from `signoff run signoff/guard.toml`, run by `.ci/run` in a clean clone at commit e1a529e, on the schematic netlist. The jk figures come from the same run at commit ba07cf1, after the jk deck's largest step went from 20 ps to 50 ps.
+
+### Trip points
+
+| Figure | tt | ss_cold_low | ff_hot_high |
+| --- | --- | --- | --- |
+| trip.vt1_mv | 933.1 | 1047.7 | 790.0 |
+| trip.vt2_mv | 880.6 | 1004.0 | 723.5 |
+| trip.vt_gap_mv | 52.5 | 43.8 | 66.5 |
+
+In 40 mismatch samples at tt the gap runs from 33.4 mV (sample 18) to 77.2 mV, with a sigma of 10.5 mV, so detector_order (at least 10 mV) is met on the schematic. The sweeps of the trip testbench later moved from 1 mV steps over the whole range to a 10 mV sweep and a 0.5 mV sweep around each crossing, which changed no trip by more than 0.03 mV at tt (`signoff sim signoff/guard.toml trip --corner tt`). The eop deck finds the same trips from a DC sweep of the TX sources through the whole channel (933.07 and 880.59 mV at tt), which is the second simulation of this figure. The stretch row detector_trip_target (300 to 500 mV) is missed at every corner and stays on the pending list.
+
+### Scenario-1 fire time
+
+eop.fire1_ns is the time from padp crossing Vt1 (J-ended EOP) or padn crossing Vt2 (K-ended EOP) to fire1 rising through half of vddio. The lead is the time by which fire1 comes before the undershoot minimum of each pad in the same EOP. driven is held high and en is high.
+
+| Corner | Edge (ns) | fire1_ns, J-ended | fire1_ns, K-ended | lead, J-ended padp / padn (ns) | lead, K-ended padp / padn (ns) |
+| --- | --- | --- | --- | --- | --- |
+| ss_cold_low | 4 | 1.10 | 1.31 | 9.65 / 9.61 | 9.09 / 9.13 |
+| ss_cold_low | 20 | 1.23 | 1.31 | 10.52 / 10.66 | 10.36 / 10.24 |
+| tt | 4 | 1.62 | 1.42 | 8.58 / 8.56 | 8.35 / 8.37 |
+| tt | 20 | 1.24 | 1.33 | 9.97 / 10.03 | 9.66 / 9.62 |
+| ff_hot_high | 4 | 1.50 | 1.49 | 7.91 / 7.91 | 7.40 / 7.42 |
+| ff_hot_high | 20 | 1.27 | 1.37 | 9.24 / 9.24 | 8.79 / 8.79 |
+
+The budget of 2 ns at ss_cold_low with 4 ns edges is met for both EOP kinds, and every other case is under 1.7 ns. The slowest case is tt with 4 ns edges, not ss_cold_low, because the choke's kick lifts the other pad at the edge. In a run of the eop deck at tt with a behavioural stand-in of the guard (tests/guard.test), padn rose to about 1.0 V at the J-to-SE0 edge, above Vt2 at tt, so the OR falls only when that pad comes back down. We read the faster ss_cold_low case as its higher trips hiding most of that kick. That reading was not simulated on its own. Every fire comes at least 7.4 ns before the undershoot peak, which leaves the legs their 2 ns to half current.
+
+### J/K traffic
+
+jk.windows is 0 at the three CI corners with 4 ns edges and driven held high, so jk_quiet is met on the schematic. The higher pad never falls below 1.63 V (floor_v, 1.632 to 1.640 V over the corners), well above both trips. At 20 ps the same runs gave the same counts and a floor lower by 16 mV at most.
+
+The window's own cases are in tests/window.test, on the whole guard at tt with ideal pad sources and 4 ns edges. The window fires once on a J-to-SE0 and once on a K-to-SE0 edge, and not on SE0-to-J, J-to-K or K-to-J. It does not fire when padp decays from 3.3 V with a 150 ns time constant and driven falls as padp passes 2.5 V. A short K glitch inside the SE0 after a fire does not fire again, and pgood low blocks a fire.
+
+### Static current
+
+The whole guard draws 22.1 uA in J and in K at tt, 20.9 uA at ss_cold_low and 23.7 uA at ff_hot_high (trip.i_j_ua and trip.i_k_ua, which agree to 0.02 uA). Nearly all of it is from vddio. The current holds the 5 uA that the testbench draws through the bias diode, about 2.8 uA in the vcasc branch and about 14.3 uA in the pull-up of the detector whose pad is high. The pull-up carries more than twice the bias because of channel-length modulation in the L = 0.5 mirror. In the window's scratch decks the window alone drew under 12 nA at every corner.
+
+The plan's idle budget gives the detector pull-ups 8 uA. The detector takes about 17 uA beside the bias diode, so it uses about 9 uA of the 47 uA margin of idle_current (100 uA). The 5 uA through the diode belongs to the bias block's 30 uA once that block drives ibias_det.
+
+### Detector output slew
+
+tests/det.test computes the slope of the ratioed node np at tt as the pull-up current over the node capacitance. The current is the pull-up's drain current at an operating point with padp at 0 V and np held at 0.5 V (13.43 uA). The capacitance is summed from the terms that the device models report at that point (7.78 fF). At 0.5 V the cascode has only 28 mV of overdrive and is still on, so the input NMOS's drain follows np in the lower half of the swing and its terms are part of the sum. The hand figure is 1.727 V/ns against 1.622 V/ns simulated between 0.3 V and 0.7 V on a 4 ns padp edge, a ratio of 1.064 against the 30% allowed. Without the input drain the node would hold only 3.90 fF and the hand figure would be twice the simulated slope.
+
+### Ratios-swapped fault
+
+tests/faults/ratios_swapped.patch exchanges the sizes of the input NMOS and the pull-up inside each detector. Because the pull-up is a starved mirror and not a long device, the trip does not move to about 2 V as the plan expected.
+
+| Faulted trip (mV) | tt | ss_cold_low | ff_hot_high |
+| --- | --- | --- | --- |
+| Vt1 | 1070 | 1180 | 941 |
+| Vt2 | 1385 | 1662 | 1239 |
+
+These were made by `signoff sim signoff/guard.toml trip --corner CORNER --samples 0` on a copy of commit ba07cf1 with the patch applied. In the fault run of `signoff run` at e1a529e and again at ba07cf1 the faulted guard opens 7 windows at tt and 14 at ss_cold_low and none at ff_hot_high, so jk_quiet fails on a measured jk.windows and the fault is caught.
