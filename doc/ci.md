@@ -1,27 +1,30 @@
 # CI time
 
-CI runs `bash .ci/run` from a fresh clone. It builds the eighteen library layouts and their netlists, netlists the six library testbenches and the system testbench, runs the tcltest suite and then `signoff run signoff/primitives.toml`.
+CI runs `bash .ci/run` from a fresh clone. It builds the eighteen library layouts, the guard's two drawn detector cells and every netlist, netlists the library testbenches, the trip testbench and the system testbench with its guard decks, runs the tcltest suite, and then `signoff run signoff/primitives.toml` and `signoff run signoff/guard.toml`. The guard's run ends SIGNOFF OPEN, because every row it cannot judge yet is on signoff/pending.
 
-Both runs below were made at commit 65d6b60 on this machine (8 cores, AMD EPYC), from a fresh clone with an empty HOME. The two-CPU run was started as `taskset -c 0,1 bash .ci/run`, so every process it started was held to two cores. Both ended with "148 passed, 0 failed" and SIGNOFF PASS.
+Both runs below were made at commit 7a8470f on this machine (8 cores, AMD EPYC), from a fresh clone with an empty HOME. The two-CPU run was started as `taskset -c 0,1 bash .ci/run`, so every process it started was held to two cores. Both ended with "240 passed, 0 failed".
 
 | Run | Wall time | CPU time (user + sys) |
 | --- | --- | --- |
-| 8 cores | 73.4 s | 225.3 s |
-| 2 CPUs | 136.6 s | 229.9 s |
-
-The full primitives sign-off alone, `signoff run signoff/primitives.toml` run again in each of those clones after CI had built them, took 42.0 s of wall time (209.9 s of CPU) on 8 cores and 103.4 s (202.4 s of CPU) on 2 CPUs.
+| 8 cores | 268.1 s | 1204.4 s |
+| 2 CPUs | 635.0 s | 1129.3 s |
 
 Time of each signoff check within CI, as signoff printed it:
 
 | Check | 8 cores | 2 CPUs |
 | --- | --- | --- |
-| lock | not applicable, signoff found no locked folder beside the clone | the same |
-| drc (18 cells, Magic and KLayout) | 10 s | 13 s |
-| lvs (18 cells) | 3 s | 30 s |
-| pex (18 cells, the mirrors and trim strings with wiring resistance) | 6 s | 29 s |
-| spec (ratioed, mirror, trim and pnp testbenches at 3 corners, pair and mim testbenches at 40 samples) | 37 s | 97 s |
+| primitives: lock | 0 s | 0 s |
+| primitives: drc (18 cells, Magic and KLayout) | 10 s | 10 s |
+| primitives: lvs (18 cells) | 3 s | 25 s |
+| primitives: pex (18 cells, the mirrors and trim strings with wiring resistance) | 5 s | 25 s |
+| primitives: spec (ratioed, mirror, trim and pnp testbenches at 3 corners, pair and mim testbenches at 40 samples) | 35 s | 82 s |
+| guard: drc, lvs and pex (the two detector cells) | 6 s | 7 s |
+| guard: spec (trip at 3 corners and 40 samples, eop at 3 corners and 2 rise times, jk at 3 corners) | 109 s | 395 s |
+| guard: faults (ratios_swapped, rebuilt and judged on jk at 3 corners) | 31 s | 59 s |
 
-On two CPUs the checks overlap, so their times add up to more than the run. The build before signoff (eighteen Magic runs and the xschem runs) and the 144 test cases take the rest.
+On two CPUs the checks overlap, so their times add up to more than the run. The build before signoff and the 230 test cases take the rest.
+
+The trip testbench first swept each pad from 3.3 V to 0 V in 1 mV steps. Under signoff its mismatch samples needed gmin stepping at many points and took about 45 s each on two cores, so CI took 667.4 s of wall time (3667.6 s of CPU) on 8 cores at commit e1a529e and 1608.1 s (3041.5 s of CPU) on 2 CPUs at commit ba07cf1. A 10 mV sweep followed by a 0.5 mV sweep around each crossing gives the same trips and brought CI to the times above. At ba07cf1 the jk guard deck also went from a 20 ps to a 50 ps largest step, which halved its run.
 
 Earlier runs of the same kind:
 
@@ -30,10 +33,11 @@ Earlier runs of the same kind:
 | 19f6024 | 6 | 1 | 91 | 23.5 s (36.3 s) | 22.0 s (28.9 s) |
 | f353b59 | 10 | 3 | 107 | 36.4 s (87.9 s) | 52.0 s (82.2 s) |
 | c3fbdc1 | 14 | 5 | 124 | 57.5 s (182.6 s) | 100.5 s (171.2 s) |
+| 65d6b60 | 18 | 6 | 145 | 73.4 s (225.3 s) | 136.6 s (229.9 s) |
 
 ## System testbench
 
-The system testbench is not run by signoff in CI. Its decks were timed at tt with 4 ns edges and rtx = 45 ohm, as ngspice runs of the decks that `signoff sim signoff/system.toml BENCH --corner tt --at trise=4n` wrote, at commit 36cf35f. Each figure is the median CPU time (user + sys) of five runs on one core, with the PDK models loaded.
+The disabled decks of the system testbench are not run by signoff in CI. They were timed at tt with 4 ns edges and rtx = 45 ohm, as ngspice runs of the decks that `signoff sim signoff/system.toml BENCH --corner tt --at trise=4n` wrote, at commit 36cf35f. Each figure is the median CPU time (user + sys) of five runs on one core, with the PDK models loaded.
 
 | Deck | Transient | CPU time |
 | --- | --- | --- |
@@ -44,4 +48,6 @@ The system testbench is not run by signoff in CI. Its decks were timed at tt wit
 
 The SOA post script adds 0.25 s to an eop run and 0.9 s to a jk run. The whole `make bench` (72 runs) took 37.8 s of wall time and 168 s of CPU on 8 cores. The plan expects the extracted guard at 1 to 2 minutes per eop transient, so the stand-in's second says nothing yet about the guard's own cost.
 
-Against the plan's budget of about 100 CPU minutes, CI so far takes about four CPU minutes.
+The guard decks were timed once each as ngspice runs, alone on one core, of the decks that signoff wrote at tt with 4 ns edges in CI at commit e1a529e. The eop guard deck took 27.6 s of wall time for its 908.7 ns transient and two DC sweeps. The jk guard deck took 62.8 s with a 20 ps largest step and 27.4 s with 50 ps.
+
+Against the plan's budget of about 100 CPU minutes, CI now takes about 20 CPU minutes, with only the detector and window in the guard.
