@@ -40,7 +40,7 @@ The long pull-up is the form the plan started from. It gives 1.5 uA into the det
 
 With `cascode 1` the cascode NMOS sits in a p-tap ring of its own on top of the input NMOS's ring. A metal1 bar across the meeting rings joins the input drains to its source, and its drain rises to the output bar. Its gate contact is on the top side and leaves by via1 and metal2 to the metal1 port vcasc on the right. With the default `cascode 0` the two examples are drawn as before, and a layer-by-layer XOR of their GDS before and after the option was added is empty.
 
-The guard's detector block (cells/det.sch) uses two cells drawn with it, listed in lib/examples.tcl as guard cells and built by `make layouts` (GUARD_CELLS in the Makefile). Both have the ports in, vbp, vcasc, out, vddio and vss. Their sizes are the bounding boxes of build/gds/CELL.gds and the areas signoff's CELL.area_um2; the two are the same size because the pull-up sets the width and both input NMOS have 4 um fingers.
+The guard's detector block (cells/det.sch) uses two cells drawn with it, listed in lib/examples.tcl as guard cells and built by `make layouts` (GUARD_CELLS in the Makefile). Both have the ports in, vbp, vcasc, out, vddio and vss. Their sizes are the bounding boxes of build/gds/CELL.gds, and their areas are the CELL.area_um2 that `signoff run signoff/guard.toml` printed in CI at commit 7a8470f. The two are the same size, because the pull-up sets the width and both input NMOS have 4 um fingers.
 
 | Guard cell | Input NMOS | Cascode NMOS | Pull-up | Size (um) | Area (um2) |
 | --- | --- | --- | --- | --- | --- |
