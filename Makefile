@@ -16,14 +16,14 @@ CELLS := ratioed_inverter_small ratioed_inverter_large \
 	pnp_bias_small pnp_bias_large dnwell_ring_small dnwell_ring_large
 # The guard's own cells, drawn by the same generators but not examples of
 # the library, so signoff/primitives.toml does not list them.
-GUARD_CELLS := ratioed_det_p ratioed_det_n
+GUARD_CELLS := ratioed_det_p ratioed_det_n cmp_pair cmp_load
 BENCHES := ratioed pair mirror trim mim pnp
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 # The guard's schematic netlist holds every block below it.
-GUARD_BLOCKS := guard det window ratioed_det_p ratioed_det_n
-GUARD_BENCHES := trip
+GUARD_BLOCKS := guard det window upper cmp cmp_pair cmp_load ratioed_det_p ratioed_det_n
+GUARD_BENCHES := trip cmp upper
 
 .PHONY: all layouts netlists benches system figures bench plots trim-plot tests test signoff clean
 .DELETE_ON_ERROR:
@@ -80,7 +80,8 @@ build/bench/system_%.stim: benches/system/stimulus.tcl
 	@mkdir -p build/bench
 	tclsh $< $* $@
 
-build/bench/pad_fill_%.spice: benches/system/pad_fill_%.sch cells/xschemrc $(wildcard cells/*.sch cells/*.sym)
+build/bench/pad_fill_%.spice: benches/system/pad_fill_%.sch cells/xschemrc $(wildcard cells/*.sch cells/*.sym) \
+		$(wildcard benches/system/*.sym)
 	@mkdir -p build/bench build/home/.xschem
 	$(XSCHEM) -o build/bench $<
 	@test -s $@

@@ -776,9 +776,9 @@ C {lab_pin.sym} 540 2610 0 1 {name=l165 lab=hold_b_stack2}
 C {lab_pin.sym} 540 2670 0 1 {name=l166 lab=vss}
 C {lab_pin.sym} 500 2640 0 0 {name=l167 lab=j_none}
 C {lab_pin.sym} 540 2640 0 1 {name=l168 lab=vss}
-T {J FILTER} -200 2900 0 0 0.3 0.3 {}
-T {dn_b = INV(dn)} -40 2960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3060 0 0 {name=mn_dn_b
+T {RELEASE} -200 2900 0 0 0.3 0.3 {}
+T {j_none = INV(release)} -40 2960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3060 0 0 {name=mn_j_none
 L=0.5
 W=0.42
 nf=1
@@ -792,11 +792,11 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 20 3030 0 1 {name=l169 lab=dn_b}
+C {lab_pin.sym} 20 3030 0 1 {name=l169 lab=j_none}
 C {lab_pin.sym} 20 3090 0 1 {name=l170 lab=vss}
-C {lab_pin.sym} -20 3060 0 0 {name=l171 lab=dn}
+C {lab_pin.sym} -20 3060 0 0 {name=l171 lab=release}
 C {lab_pin.sym} 20 3060 0 1 {name=l172 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 3180 0 0 {name=mp_dn_b
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 3180 0 0 {name=mp_j_none
 L=0.5
 W=0.42
 nf=1
@@ -810,12 +810,31 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 20 3210 0 1 {name=l173 lab=dn_b}
+C {lab_pin.sym} 20 3210 0 1 {name=l173 lab=j_none}
 C {lab_pin.sym} 20 3150 0 1 {name=l174 lab=vddio}
-C {lab_pin.sym} -20 3180 0 0 {name=l175 lab=dn}
+C {lab_pin.sym} -20 3180 0 0 {name=l175 lab=release}
 C {lab_pin.sym} 20 3180 0 1 {name=l176 lab=vddio}
-T {j_wait = NAND2(delay1, dn_b)} 220 2960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 3060 0 0 {name=mp_j_wait_delay1
+T {MEMORY OF A DRIVEN J OR K} -200 3440 0 0 0.3 0.3 {}
+T {driven_b = INV(driven)} -40 3500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3600 0 0 {name=mn_driven_b
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 20 3570 0 1 {name=l177 lab=driven_b}
+C {lab_pin.sym} 20 3630 0 1 {name=l178 lab=vss}
+C {lab_pin.sym} -20 3600 0 0 {name=l179 lab=driven}
+C {lab_pin.sym} 20 3600 0 1 {name=l180 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 3720 0 0 {name=mp_driven_b
 L=0.5
 W=0.42
 nf=1
@@ -829,11 +848,30 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 280 3090 0 1 {name=l177 lab=j_wait}
-C {lab_pin.sym} 280 3030 0 1 {name=l178 lab=vddio}
-C {lab_pin.sym} 240 3060 0 0 {name=l179 lab=delay1}
-C {lab_pin.sym} 280 3060 0 1 {name=l180 lab=vddio}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 3180 0 0 {name=mp_j_wait_dn_b
+C {lab_pin.sym} 20 3750 0 1 {name=l181 lab=driven_b}
+C {lab_pin.sym} 20 3690 0 1 {name=l182 lab=vddio}
+C {lab_pin.sym} -20 3720 0 0 {name=l183 lab=driven}
+C {lab_pin.sym} 20 3720 0 1 {name=l184 lab=vddio}
+T {driven_buf = INV(driven_b)} 220 3500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 3600 0 0 {name=mn_driven_buf
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 280 3570 0 1 {name=l185 lab=driven_buf}
+C {lab_pin.sym} 280 3630 0 1 {name=l186 lab=vss}
+C {lab_pin.sym} 240 3600 0 0 {name=l187 lab=driven_b}
+C {lab_pin.sym} 280 3600 0 1 {name=l188 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 3720 0 0 {name=mp_driven_buf
 L=0.5
 W=0.42
 nf=1
@@ -847,216 +885,12 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 280 3210 0 1 {name=l181 lab=j_wait}
-C {lab_pin.sym} 280 3150 0 1 {name=l182 lab=vddio}
-C {lab_pin.sym} 240 3180 0 0 {name=l183 lab=dn_b}
-C {lab_pin.sym} 280 3180 0 1 {name=l184 lab=vddio}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 3300 0 0 {name=mn_j_wait_delay1
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 280 3270 0 1 {name=l185 lab=j_wait}
-C {lab_pin.sym} 280 3330 0 1 {name=l186 lab=j_wait_stack1}
-C {lab_pin.sym} 240 3300 0 0 {name=l187 lab=delay1}
-C {lab_pin.sym} 280 3300 0 1 {name=l188 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 3420 0 0 {name=mn_j_wait_dn_b
-L=12
-W=0.42
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 280 3390 0 1 {name=l189 lab=j_wait_stack1}
-C {lab_pin.sym} 280 3450 0 1 {name=l190 lab=vss}
-C {lab_pin.sym} 240 3420 0 0 {name=l191 lab=dn_b}
-C {lab_pin.sym} 280 3420 0 1 {name=l192 lab=vss}
-T {j_wait cap} 480 2960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 3060 0 0 {name=mc_j_wait
-L=3
-W=4
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 540 3030 0 1 {name=l193 lab=vss}
-C {lab_pin.sym} 540 3090 0 1 {name=l194 lab=vss}
-C {lab_pin.sym} 500 3060 0 0 {name=l195 lab=j_wait}
-C {lab_pin.sym} 540 3060 0 1 {name=l196 lab=vss}
-T {j_long = INV(j_wait)} 740 2960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 3060 0 0 {name=mn_j_long
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 800 3030 0 1 {name=l197 lab=j_long}
-C {lab_pin.sym} 800 3090 0 1 {name=l198 lab=vss}
-C {lab_pin.sym} 760 3060 0 0 {name=l199 lab=j_wait}
-C {lab_pin.sym} 800 3060 0 1 {name=l200 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 3180 0 0 {name=mp_j_long
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 800 3210 0 1 {name=l201 lab=j_long}
-C {lab_pin.sym} 800 3150 0 1 {name=l202 lab=vddio}
-C {lab_pin.sym} 760 3180 0 0 {name=l203 lab=j_wait}
-C {lab_pin.sym} 800 3180 0 1 {name=l204 lab=vddio}
-T {j_none = INV(j_long)} 1000 2960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 3060 0 0 {name=mn_j_none
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1060 3030 0 1 {name=l205 lab=j_none}
-C {lab_pin.sym} 1060 3090 0 1 {name=l206 lab=vss}
-C {lab_pin.sym} 1020 3060 0 0 {name=l207 lab=j_long}
-C {lab_pin.sym} 1060 3060 0 1 {name=l208 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 3180 0 0 {name=mp_j_none
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1060 3210 0 1 {name=l209 lab=j_none}
-C {lab_pin.sym} 1060 3150 0 1 {name=l210 lab=vddio}
-C {lab_pin.sym} 1020 3180 0 0 {name=l211 lab=j_long}
-C {lab_pin.sym} 1060 3180 0 1 {name=l212 lab=vddio}
-T {MEMORY OF A DRIVEN J OR K} -200 3680 0 0 0.3 0.3 {}
-T {driven_b = INV(driven)} -40 3740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3840 0 0 {name=mn_driven_b
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 20 3810 0 1 {name=l213 lab=driven_b}
-C {lab_pin.sym} 20 3870 0 1 {name=l214 lab=vss}
-C {lab_pin.sym} -20 3840 0 0 {name=l215 lab=driven}
-C {lab_pin.sym} 20 3840 0 1 {name=l216 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 3960 0 0 {name=mp_driven_b
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 20 3990 0 1 {name=l217 lab=driven_b}
-C {lab_pin.sym} 20 3930 0 1 {name=l218 lab=vddio}
-C {lab_pin.sym} -20 3960 0 0 {name=l219 lab=driven}
-C {lab_pin.sym} 20 3960 0 1 {name=l220 lab=vddio}
-T {driven_buf = INV(driven_b)} 220 3740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 3840 0 0 {name=mn_driven_buf
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 280 3810 0 1 {name=l221 lab=driven_buf}
-C {lab_pin.sym} 280 3870 0 1 {name=l222 lab=vss}
-C {lab_pin.sym} 240 3840 0 0 {name=l223 lab=driven_b}
-C {lab_pin.sym} 280 3840 0 1 {name=l224 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 3960 0 0 {name=mp_driven_buf
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 280 3990 0 1 {name=l225 lab=driven_buf}
-C {lab_pin.sym} 280 3930 0 1 {name=l226 lab=vddio}
-C {lab_pin.sym} 240 3960 0 0 {name=l227 lab=driven_b}
-C {lab_pin.sym} 280 3960 0 1 {name=l228 lab=vddio}
-T {mem_wait = NAND2(driven_buf, pgood)} 480 3740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 3840 0 0 {name=mp_mem_wait_driven_buf
+C {lab_pin.sym} 280 3750 0 1 {name=l189 lab=driven_buf}
+C {lab_pin.sym} 280 3690 0 1 {name=l190 lab=vddio}
+C {lab_pin.sym} 240 3720 0 0 {name=l191 lab=driven_b}
+C {lab_pin.sym} 280 3720 0 1 {name=l192 lab=vddio}
+T {mem_wait = NAND2(driven_buf, pgood)} 480 3500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 3600 0 0 {name=mp_mem_wait_driven_buf
 L=20
 W=0.42
 nf=1
@@ -1070,11 +904,11 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 540 3870 0 1 {name=l229 lab=mem_wait}
-C {lab_pin.sym} 540 3810 0 1 {name=l230 lab=vddio}
-C {lab_pin.sym} 500 3840 0 0 {name=l231 lab=driven_buf}
-C {lab_pin.sym} 540 3840 0 1 {name=l232 lab=vddio}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 3960 0 0 {name=mp_mem_wait_pgood
+C {lab_pin.sym} 540 3630 0 1 {name=l193 lab=mem_wait}
+C {lab_pin.sym} 540 3570 0 1 {name=l194 lab=vddio}
+C {lab_pin.sym} 500 3600 0 0 {name=l195 lab=driven_buf}
+C {lab_pin.sym} 540 3600 0 1 {name=l196 lab=vddio}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 3720 0 0 {name=mp_mem_wait_pgood
 L=0.5
 W=0.42
 nf=1
@@ -1088,11 +922,11 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 540 3990 0 1 {name=l233 lab=mem_wait}
-C {lab_pin.sym} 540 3930 0 1 {name=l234 lab=vddio}
-C {lab_pin.sym} 500 3960 0 0 {name=l235 lab=pgood}
-C {lab_pin.sym} 540 3960 0 1 {name=l236 lab=vddio}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 4080 0 0 {name=mn_mem_wait_driven_buf
+C {lab_pin.sym} 540 3750 0 1 {name=l197 lab=mem_wait}
+C {lab_pin.sym} 540 3690 0 1 {name=l198 lab=vddio}
+C {lab_pin.sym} 500 3720 0 0 {name=l199 lab=pgood}
+C {lab_pin.sym} 540 3720 0 1 {name=l200 lab=vddio}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 3840 0 0 {name=mn_mem_wait_driven_buf
 L=0.5
 W=0.42
 nf=1
@@ -1106,11 +940,11 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 540 4050 0 1 {name=l237 lab=mem_wait}
-C {lab_pin.sym} 540 4110 0 1 {name=l238 lab=mem_wait_stack1}
-C {lab_pin.sym} 500 4080 0 0 {name=l239 lab=driven_buf}
-C {lab_pin.sym} 540 4080 0 1 {name=l240 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 4200 0 0 {name=mn_mem_wait_pgood
+C {lab_pin.sym} 540 3810 0 1 {name=l201 lab=mem_wait}
+C {lab_pin.sym} 540 3870 0 1 {name=l202 lab=mem_wait_stack1}
+C {lab_pin.sym} 500 3840 0 0 {name=l203 lab=driven_buf}
+C {lab_pin.sym} 540 3840 0 1 {name=l204 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 3960 0 0 {name=mn_mem_wait_pgood
 L=0.5
 W=0.42
 nf=1
@@ -1124,12 +958,12 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 540 4170 0 1 {name=l241 lab=mem_wait_stack1}
-C {lab_pin.sym} 540 4230 0 1 {name=l242 lab=vss}
-C {lab_pin.sym} 500 4200 0 0 {name=l243 lab=pgood}
-C {lab_pin.sym} 540 4200 0 1 {name=l244 lab=vss}
-T {mem_wait cap} 740 3740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 3840 0 0 {name=mc_mem_wait
+C {lab_pin.sym} 540 3930 0 1 {name=l205 lab=mem_wait_stack1}
+C {lab_pin.sym} 540 3990 0 1 {name=l206 lab=vss}
+C {lab_pin.sym} 500 3960 0 0 {name=l207 lab=pgood}
+C {lab_pin.sym} 540 3960 0 1 {name=l208 lab=vss}
+T {mem_wait cap} 740 3500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 3600 0 0 {name=mc_mem_wait
 L=2
 W=4
 nf=1
@@ -1143,12 +977,12 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 800 3870 0 1 {name=l245 lab=vddio}
-C {lab_pin.sym} 800 3810 0 1 {name=l246 lab=vddio}
-C {lab_pin.sym} 760 3840 0 0 {name=l247 lab=mem_wait}
-C {lab_pin.sym} 800 3840 0 1 {name=l248 lab=vddio}
-T {mem_raw = INV(mem_wait)} 1000 3740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 3840 0 0 {name=mn_mem_raw
+C {lab_pin.sym} 800 3630 0 1 {name=l209 lab=vddio}
+C {lab_pin.sym} 800 3570 0 1 {name=l210 lab=vddio}
+C {lab_pin.sym} 760 3600 0 0 {name=l211 lab=mem_wait}
+C {lab_pin.sym} 800 3600 0 1 {name=l212 lab=vddio}
+T {mem_raw = INV(mem_wait)} 1000 3500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 3600 0 0 {name=mn_mem_raw
 L=0.5
 W=0.42
 nf=1
@@ -1162,11 +996,11 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 3810 0 1 {name=l249 lab=mem_raw}
-C {lab_pin.sym} 1060 3870 0 1 {name=l250 lab=vss}
-C {lab_pin.sym} 1020 3840 0 0 {name=l251 lab=mem_wait}
-C {lab_pin.sym} 1060 3840 0 1 {name=l252 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 3960 0 0 {name=mp_mem_raw
+C {lab_pin.sym} 1060 3570 0 1 {name=l213 lab=mem_raw}
+C {lab_pin.sym} 1060 3630 0 1 {name=l214 lab=vss}
+C {lab_pin.sym} 1020 3600 0 0 {name=l215 lab=mem_wait}
+C {lab_pin.sym} 1060 3600 0 1 {name=l216 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 3720 0 0 {name=mp_mem_raw
 L=0.5
 W=0.42
 nf=1
@@ -1180,12 +1014,12 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 3990 0 1 {name=l253 lab=mem_raw}
-C {lab_pin.sym} 1060 3930 0 1 {name=l254 lab=vddio}
-C {lab_pin.sym} 1020 3960 0 0 {name=l255 lab=mem_wait}
-C {lab_pin.sym} 1060 3960 0 1 {name=l256 lab=vddio}
-T {mem_b = INV(mem_raw)} 1260 3740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 3840 0 0 {name=mn_mem_b
+C {lab_pin.sym} 1060 3750 0 1 {name=l217 lab=mem_raw}
+C {lab_pin.sym} 1060 3690 0 1 {name=l218 lab=vddio}
+C {lab_pin.sym} 1020 3720 0 0 {name=l219 lab=mem_wait}
+C {lab_pin.sym} 1060 3720 0 1 {name=l220 lab=vddio}
+T {mem_b = INV(mem_raw)} 1260 3500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 3600 0 0 {name=mn_mem_b
 L=0.5
 W=0.42
 nf=1
@@ -1199,11 +1033,11 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 3810 0 1 {name=l257 lab=mem_b}
-C {lab_pin.sym} 1320 3870 0 1 {name=l258 lab=vss}
-C {lab_pin.sym} 1280 3840 0 0 {name=l259 lab=mem_raw}
-C {lab_pin.sym} 1320 3840 0 1 {name=l260 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 3960 0 0 {name=mp_mem_b
+C {lab_pin.sym} 1320 3570 0 1 {name=l221 lab=mem_b}
+C {lab_pin.sym} 1320 3630 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 1280 3600 0 0 {name=l223 lab=mem_raw}
+C {lab_pin.sym} 1320 3600 0 1 {name=l224 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 3720 0 0 {name=mp_mem_b
 L=0.5
 W=0.42
 nf=1
@@ -1217,12 +1051,12 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 3990 0 1 {name=l261 lab=mem_b}
-C {lab_pin.sym} 1320 3930 0 1 {name=l262 lab=vddio}
-C {lab_pin.sym} 1280 3960 0 0 {name=l263 lab=mem_raw}
-C {lab_pin.sym} 1320 3960 0 1 {name=l264 lab=vddio}
-T {memory = INV(mem_b)} 1520 3740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 3840 0 0 {name=mn_memory
+C {lab_pin.sym} 1320 3750 0 1 {name=l225 lab=mem_b}
+C {lab_pin.sym} 1320 3690 0 1 {name=l226 lab=vddio}
+C {lab_pin.sym} 1280 3720 0 0 {name=l227 lab=mem_raw}
+C {lab_pin.sym} 1320 3720 0 1 {name=l228 lab=vddio}
+T {memory = INV(mem_b)} 1520 3500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 3600 0 0 {name=mn_memory
 L=0.5
 W=0.42
 nf=1
@@ -1236,11 +1070,11 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 3810 0 1 {name=l265 lab=memory}
-C {lab_pin.sym} 1580 3870 0 1 {name=l266 lab=vss}
-C {lab_pin.sym} 1540 3840 0 0 {name=l267 lab=mem_b}
-C {lab_pin.sym} 1580 3840 0 1 {name=l268 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 3960 0 0 {name=mp_memory
+C {lab_pin.sym} 1580 3570 0 1 {name=l229 lab=memory}
+C {lab_pin.sym} 1580 3630 0 1 {name=l230 lab=vss}
+C {lab_pin.sym} 1540 3600 0 0 {name=l231 lab=mem_b}
+C {lab_pin.sym} 1580 3600 0 1 {name=l232 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 3720 0 0 {name=mp_memory
 L=0.5
 W=0.42
 nf=1
@@ -1254,13 +1088,13 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 3990 0 1 {name=l269 lab=memory}
-C {lab_pin.sym} 1580 3930 0 1 {name=l270 lab=vddio}
-C {lab_pin.sym} 1540 3960 0 0 {name=l271 lab=mem_b}
-C {lab_pin.sym} 1580 3960 0 1 {name=l272 lab=vddio}
-T {ENABLE} -200 4460 0 0 0.3 0.3 {}
-T {enable_b = NAND4(or_late, memory, hold_b, pgood)} -40 4520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 4620 0 0 {name=mp_enable_b_or_late
+C {lab_pin.sym} 1580 3750 0 1 {name=l233 lab=memory}
+C {lab_pin.sym} 1580 3690 0 1 {name=l234 lab=vddio}
+C {lab_pin.sym} 1540 3720 0 0 {name=l235 lab=mem_b}
+C {lab_pin.sym} 1580 3720 0 1 {name=l236 lab=vddio}
+T {ENABLE} -200 4220 0 0 0.3 0.3 {}
+T {enable_b = NAND4(or_late, memory, hold_b, pgood)} -40 4280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 4380 0 0 {name=mp_enable_b_or_late
 L=0.5
 W=1.5
 nf=1
@@ -1274,11 +1108,11 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 20 4650 0 1 {name=l273 lab=enable_b}
-C {lab_pin.sym} 20 4590 0 1 {name=l274 lab=vddio}
-C {lab_pin.sym} -20 4620 0 0 {name=l275 lab=or_late}
-C {lab_pin.sym} 20 4620 0 1 {name=l276 lab=vddio}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 4740 0 0 {name=mp_enable_b_memory
+C {lab_pin.sym} 20 4410 0 1 {name=l237 lab=enable_b}
+C {lab_pin.sym} 20 4350 0 1 {name=l238 lab=vddio}
+C {lab_pin.sym} -20 4380 0 0 {name=l239 lab=or_late}
+C {lab_pin.sym} 20 4380 0 1 {name=l240 lab=vddio}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 4500 0 0 {name=mp_enable_b_memory
 L=0.5
 W=0.42
 nf=1
@@ -1292,11 +1126,11 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 20 4770 0 1 {name=l277 lab=enable_b}
-C {lab_pin.sym} 20 4710 0 1 {name=l278 lab=vddio}
-C {lab_pin.sym} -20 4740 0 0 {name=l279 lab=memory}
-C {lab_pin.sym} 20 4740 0 1 {name=l280 lab=vddio}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 4860 0 0 {name=mp_enable_b_hold_b
+C {lab_pin.sym} 20 4530 0 1 {name=l241 lab=enable_b}
+C {lab_pin.sym} 20 4470 0 1 {name=l242 lab=vddio}
+C {lab_pin.sym} -20 4500 0 0 {name=l243 lab=memory}
+C {lab_pin.sym} 20 4500 0 1 {name=l244 lab=vddio}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 4620 0 0 {name=mp_enable_b_hold_b
 L=0.5
 W=0.42
 nf=1
@@ -1310,11 +1144,11 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 20 4890 0 1 {name=l281 lab=enable_b}
-C {lab_pin.sym} 20 4830 0 1 {name=l282 lab=vddio}
-C {lab_pin.sym} -20 4860 0 0 {name=l283 lab=hold_b}
-C {lab_pin.sym} 20 4860 0 1 {name=l284 lab=vddio}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 4980 0 0 {name=mp_enable_b_pgood
+C {lab_pin.sym} 20 4650 0 1 {name=l245 lab=enable_b}
+C {lab_pin.sym} 20 4590 0 1 {name=l246 lab=vddio}
+C {lab_pin.sym} -20 4620 0 0 {name=l247 lab=hold_b}
+C {lab_pin.sym} 20 4620 0 1 {name=l248 lab=vddio}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 4740 0 0 {name=mp_enable_b_pgood
 L=0.5
 W=0.42
 nf=1
@@ -1328,11 +1162,11 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 20 5010 0 1 {name=l285 lab=enable_b}
-C {lab_pin.sym} 20 4950 0 1 {name=l286 lab=vddio}
-C {lab_pin.sym} -20 4980 0 0 {name=l287 lab=pgood}
-C {lab_pin.sym} 20 4980 0 1 {name=l288 lab=vddio}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 5100 0 0 {name=mn_enable_b_or_late
+C {lab_pin.sym} 20 4770 0 1 {name=l249 lab=enable_b}
+C {lab_pin.sym} 20 4710 0 1 {name=l250 lab=vddio}
+C {lab_pin.sym} -20 4740 0 0 {name=l251 lab=pgood}
+C {lab_pin.sym} 20 4740 0 1 {name=l252 lab=vddio}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 4860 0 0 {name=mn_enable_b_or_late
 L=0.5
 W=0.42
 nf=1
@@ -1346,11 +1180,11 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 20 5070 0 1 {name=l289 lab=enable_b}
-C {lab_pin.sym} 20 5130 0 1 {name=l290 lab=enable_b_stack1}
-C {lab_pin.sym} -20 5100 0 0 {name=l291 lab=or_late}
-C {lab_pin.sym} 20 5100 0 1 {name=l292 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 5220 0 0 {name=mn_enable_b_memory
+C {lab_pin.sym} 20 4830 0 1 {name=l253 lab=enable_b}
+C {lab_pin.sym} 20 4890 0 1 {name=l254 lab=enable_b_stack1}
+C {lab_pin.sym} -20 4860 0 0 {name=l255 lab=or_late}
+C {lab_pin.sym} 20 4860 0 1 {name=l256 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 4980 0 0 {name=mn_enable_b_memory
 L=0.5
 W=0.42
 nf=1
@@ -1364,11 +1198,11 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 20 5190 0 1 {name=l293 lab=enable_b_stack1}
-C {lab_pin.sym} 20 5250 0 1 {name=l294 lab=enable_b_stack2}
-C {lab_pin.sym} -20 5220 0 0 {name=l295 lab=memory}
-C {lab_pin.sym} 20 5220 0 1 {name=l296 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 5340 0 0 {name=mn_enable_b_hold_b
+C {lab_pin.sym} 20 4950 0 1 {name=l257 lab=enable_b_stack1}
+C {lab_pin.sym} 20 5010 0 1 {name=l258 lab=enable_b_stack2}
+C {lab_pin.sym} -20 4980 0 0 {name=l259 lab=memory}
+C {lab_pin.sym} 20 4980 0 1 {name=l260 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 5100 0 0 {name=mn_enable_b_hold_b
 L=0.5
 W=0.42
 nf=1
@@ -1382,11 +1216,11 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 20 5310 0 1 {name=l297 lab=enable_b_stack2}
-C {lab_pin.sym} 20 5370 0 1 {name=l298 lab=enable_b_stack3}
-C {lab_pin.sym} -20 5340 0 0 {name=l299 lab=hold_b}
-C {lab_pin.sym} 20 5340 0 1 {name=l300 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 5460 0 0 {name=mn_enable_b_pgood
+C {lab_pin.sym} 20 5070 0 1 {name=l261 lab=enable_b_stack2}
+C {lab_pin.sym} 20 5130 0 1 {name=l262 lab=enable_b_stack3}
+C {lab_pin.sym} -20 5100 0 0 {name=l263 lab=hold_b}
+C {lab_pin.sym} 20 5100 0 1 {name=l264 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 5220 0 0 {name=mn_enable_b_pgood
 L=0.5
 W=0.42
 nf=1
@@ -1400,17 +1234,18 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 20 5430 0 1 {name=l301 lab=enable_b_stack3}
-C {lab_pin.sym} 20 5490 0 1 {name=l302 lab=vss}
-C {lab_pin.sym} -20 5460 0 0 {name=l303 lab=pgood}
-C {lab_pin.sym} 20 5460 0 1 {name=l304 lab=vss}
+C {lab_pin.sym} 20 5190 0 1 {name=l265 lab=enable_b_stack3}
+C {lab_pin.sym} 20 5250 0 1 {name=l266 lab=vss}
+C {lab_pin.sym} -20 5220 0 0 {name=l267 lab=pgood}
+C {lab_pin.sym} 20 5220 0 1 {name=l268 lab=vss}
 T {The fire0 pull-up is split into two stacks with dp and dn swapped, so J to SE0 and K to SE0 see the same delay.} -200 -400 0 0 0.3 0.3 {}
-T {j_wait and mem_wait are slow nodes, discharged or charged through one long device into a MOS capacitor and squared by inverters.} -200 -360 0 0 0.3 0.3 {}
-T {J clears the hold-off only once j_wait has fallen, so a short dp glitch in SE0 does not clear it.} -200 -320 0 0 0.3 0.3 {}
+T {mem_wait is a slow node, discharged or charged through one long device into a MOS capacitor and squared by inverters.} -200 -360 0 0 0.3 0.3 {}
+T {The hold-off clears when the padp upper detector sees padp above its trip (release), not on a detector J, because a kick inside SE0 can lift dp but never reaches the upper trip.} -200 -320 0 0 0.3 0.3 {}
 C {ipin.sym} -600 0 0 0 {name=p1 lab=dp}
 C {ipin.sym} -600 20 0 0 {name=p2 lab=dn}
 C {ipin.sym} -600 40 0 0 {name=p3 lab=driven}
-C {ipin.sym} -600 60 0 0 {name=p4 lab=pgood}
-C {opin.sym} -600 80 0 0 {name=p5 lab=fire1}
-C {iopin.sym} -600 100 0 0 {name=p6 lab=vddio}
-C {iopin.sym} -600 120 0 0 {name=p7 lab=vss}
+C {ipin.sym} -600 60 0 0 {name=p4 lab=release}
+C {ipin.sym} -600 80 0 0 {name=p5 lab=pgood}
+C {opin.sym} -600 100 0 0 {name=p6 lab=fire1}
+C {iopin.sym} -600 120 0 0 {name=p7 lab=vddio}
+C {iopin.sym} -600 140 0 0 {name=p8 lab=vss}

@@ -3,7 +3,7 @@ Design review
 
 Letkick watches both pads of a full-speed pair and answers the two single-ended edges of the EOP with a shaped, current-limited charge. Scenario 1 (J to SE0) injects into both pads, and scenario 2 (SE0 to J) drains padp and injects into padn. This note keeps every fault found against that design, the rule that closes it, and the check that holds it.
 
-The nine primitive generators (doc/library.md), the system testbench with its disabled reference, and the guard's detector and window blocks in the top schematic exist (doc/guard.md). Most checks named here are still to come. Each of those stands in the pending list under the key given in the last column, and a row leaves that list only when its check has run and passed.
+The nine primitive generators (doc/library.md), the system testbench with its disabled reference, and the guard's detector, upper detector, window and comparator blocks in the top schematic exist (doc/guard.md). Most checks named here are still to come. Each of those stands in the pending list under the key given in the last column, and a row leaves that list only when its check has run and passed.
 
 Findings of the design review
 -----------------------------
@@ -48,17 +48,17 @@ The twelve findings of "Design review of the Letkick plan" were all fixed in the
      - At ss_cold_low with 4 ns edges the padn minimum falls inside the padp edge. Comparator slew, the level-down, the FSM gates and the shift back to 3.3 V took about 5 ns, so the ramp began after the minimum. Even an ideal source started at the edge reached only a 36% cut.
      - high
      - start is shifted into the 3.3 V domain while SE0 lasts, and the comparator gets its full bias only while armed. Its output fires the padp sink and padn source legs directly in the 3.3 V domain, within 2 ns of the skew crossing at ss_cold_low.
-     - Not yet. undershoot_cut at ss_cold_low and the stretch row scenario2_latency, Release 2 (plan:stretch:scenario2_latency).
+     - In part. fire2 rises 0.83 ns after padp - padn crosses the skew at ss_cold_low with 4 ns edges and at most 0.83 ns at the CI corners (eop.fire2_ns, doc/guard.md), about 3 ns before the scenario-2 padn minimum. The path to the leg current waits for undershoot_cut at ss_cold_low and the stretch row scenario2_latency, Release 2 (plan:stretch:scenario2_latency).
    * - 7
      - With 4 ns edges the comparator's end pulse lasts about 8 ns, well under the 20.8 ns clock period, so a Mealy output saw it on only about 38% of EOPs. The comparator then stayed armed into the next packet and fired on its first K-to-J edge.
      - high
      - The comparator sets an asynchronous end latch. The FSM reads the latch through its own synchroniser, drops start and clears the latch.
-     - Not yet. A gate-level FSM test with end placed at every clk phase, and the second EOP of the eop stimulus, which fails unless the FSM is back in idle, Release 2 (plan:test:fsm_end_phase, plan:bench:eop).
+     - In part. The comparator's end latch is set by fire2 and held until clear (tests/window.test), and the eop deck stops unless it is set after each two-bit fire and cleared by the clear pulse. A gate-level FSM test with end placed at every clk phase waits for the fsm block, Release 2 (plan:test:fsm_end_phase, plan:bench:eop).
    * - 8
      - A count over every terminal pair could not reach zero at any corner. Each undershoot forward-biases the pad-facing NMOS drains, a J at 3.3 V does the same to the PMOS drains when vddio is 2.97 V, and ff_hot_high puts 1.98 V on core devices that the PDK models only to 1.95 V.
      - high
      - Only oxide and drain stress is counted: 1.98 V on core devices, 5.5 V gate and 10.5 V drain on g5v0d10v5 devices, held for at least 0.2 ns. Pad junction forward bias is printed as eop.soa_forward_mv and counted nowhere. The datasheet states the PDK's 1.95 V model limit.
-     - In part. tools/soa.tcl counts oxide and drain stress with the 0.2 ns rule and prints the pad junction forward bias, with tests/soa.test holding a case just past each limit. It runs as the post script of the stand-in system testbench, which counts 0 at the three CI corners (doc/bench.md). The rows device_stress and device_stress_traffic wait for the guard, Release 2 (guard:spec:device_stress, guard:spec:device_stress_traffic).
+     - In part. tools/soa.tcl counts oxide and drain stress with the 0.2 ns rule and prints the pad junction forward bias, with tests/soa.test holding a case just past each limit. It runs as the post script of the stand-in system testbench, which counts 0 at the three CI corners (doc/bench.md), and of the guard's eop and jk decks, where it also stops if a device other than g5v0d10v5 sits on a pad. The guard's schematic counts 0 (doc/guard.md). The rows wait for the layout, Release 3 (guard:spec:device_stress, guard:spec:device_stress_traffic).
    * - 9
      - Swapping the two detectors' sizes never opened a J/K window, because the pads are never both below 0.76 V in traffic. Halving every device of a leg kept its ratio and its current. An RC short could void the eop run through a failed trim search, a layout fault voids any probe of an unlabelled inner net, and a void run is no catch.
      - medium
@@ -103,7 +103,7 @@ Cases of the second review
      - An EOP can follow a K bit, and every handshake packet ends in K, because its PID and complement hold four zeros and NRZI brings the line back to the state in which SYNC ended. At the K-to-SE0 edge padn falls while padp is already low, the mirror of scenario 1 with the same kick. padp was last high several bits earlier, so the 30 ns qualification blocks the window and neither source leg fires. Both EOPs of the eop stimulus follow a J.
      - high
      - The window is qualified by a recent driven J or a recent driven K, which needs an upper detector on padn matching the one on padp. The eop stimulus contains a K-ended EOP, and its undershoots are judged under undershoot_cut.
-     - In part. The eop stimulus of the system testbench holds a K-ended EOP, and its disabled undershoots are printed (doc/bench.md). The window fires once on a K-to-SE0 edge (tests/window.test), and the guard's eop deck times that fire (eop.fire1_ns, doc/guard.md). driven comes from the testbench until the padn upper detector exists, Release 2 (plan:case:k_ended_eop).
+     - In part. The eop stimulus of the system testbench holds a K-ended EOP, and its disabled undershoots are printed (doc/bench.md). The window fires once on a K-to-SE0 edge (tests/window.test), and the guard's eop deck times that fire (eop.fire1_ns, doc/guard.md). driven now comes from the upper detectors on both pads. No K-ended undershoot is judged until the legs exist, Release 2 (plan:case:k_ended_eop).
    * - 3
      - trim[5:0] is an input, and nothing in the guard times its RC against clk or reports it, so a real part has no way to find its code. The rcwin testbench finds the code from a fixed fire pulse and an internal leg current, neither of which a user can reach, so rc_window passes while silicon runs at 0.74 to 1.35 of the nominal RC. The hold can then shrink to about 15 ns, ahead of the 18 ns overshoot peak, and the bias current trimmed by the same code is off too.
      - high
@@ -113,7 +113,7 @@ Cases of the second review
      - The synchroniser delays the SE0 of a one-bit EOP but does not shorten it. About 82 ns is 3.9 clock periods, so the counter still collects three SE0 samples and start rises 83 to 104 ns after SE0 began, with padp already rising or in J. The comparator wakes with padp far above padn and fires, draining padp and feeding padn during J. The pads are pulled inward, so dribble_no_harm does not see it.
      - medium
      - A scenario-2 fire needs the comparator to have settled low while armed with both pads in SE0. An arm that finds J already back ends without a fire. The eop testbench fails on any scenario-2 fire in the one-bit EOP.
-     - Not yet. fsm and cmp blocks and the eop testbench, Release 2 (plan:case:one_bit_arm).
+     - In part. The comparator's ready gate needs it to be seen low, about 16 ns after arm, with both pads in SE0. Armed 83 ns after SE0 began, with J back after 82 ns and 4 ns or 20 ns edges, it never becomes ready or fires (tests/window.test), and the eop deck counts no scenario-2 fire in the one-bit EOP at the CI corners (eop.dribble_s2_fires). The FSM's own end of such an arm waits for the fsm block, Release 2 (plan:case:one_bit_arm).
    * - 5
      - The armed state selects the 10 mA level of the padn source leg. The trip sets the end latch, and start falls 21 to 42 ns later depending on the clk phase, while the leg holds for at least 20 ns and then falls for at least 10 ns. start therefore often drops with the leg still on, and the limiter steps to 5 mA at logic speed around the RC, a kick of roughly half a volt. The eop testbench runs one clk phase only.
      - high
@@ -163,7 +163,7 @@ The third review of "Design review of the Letkick plan" read the move of the win
      - eop.fire1_ns would probe a net inside a block, which signoff cannot map under a layout fault.
      - low
      - fire1 and fire2 are labelled in the top cell.
-     - In part. fire1 is a labelled net of cells/guard.sch, and the eop deck probes it there (xdut.xguard.fire1). The probe under the mirror-opened layout fault waits for Release 3 (plan:case:fire1_label_fault). fire2 comes with the comparator (plan:block:cmp).
+     - In part. fire1 is a labelled net of cells/guard.sch, and the eop deck probes it there (xdut.xguard.fire1). fire2 is labelled there too and probed as xdut.xguard.fire2. The probes under the mirror-opened layout fault wait for Release 3 (plan:case:fire1_label_fault).
    * - 24
      - Power-up was tested only with the bus in J, where the window cannot fire, and the window's hold-off latch and memory of a driven J or K were outside the power-good reset.
      - low

@@ -30,4 +30,6 @@ set examples {
 set guard_cells {
     ratioed_det_p {ratioed_inverter {nw 4 nl 0.5 nnf 1 pw 1 pl 0.5 pnf 2 pullup starved cascode 1 cw 1 cl 0.5}}
     ratioed_det_n {ratioed_inverter {nw 4 nl 0.5 nnf 2 pw 1 pl 0.5 pnf 2 pullup starved cascode 1 cw 1 cl 0.5}}
+    cmp_pair {centroid_pair {w 4 l 0.5 nf 1 units_a 8 units_b 4 rows 1}}
+    cmp_load {cascode_mirror {form pmos ratio 1 ref_units 2 rows 1 w 2 l 1 nf 1 cw 1.5 cl 0.5}}
 }

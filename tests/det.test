@@ -17,9 +17,9 @@ proc detDeck {title circuit lines control} {
     }
     lappend deck ".include [file join $models rescap res_typical__cap_typical.spice]" \
         ".include $circuit" \
-        "xguard padp padn 0 en 0 0 0 0 0 0 0 ibias_det driven pgood slow vddio vdd 0 guard" \
+        "xguard padp padn 0 en 0 0 0 0 0 0 0 ibias_det pgood arm clear slow vddio vdd 0 guard" \
         "vvddio vddio 0 3.3" "vvdd vdd 0 1.8" "ven en 0 1.8" \
-        "vdriven driven 0 3.3" "vpgood pgood 0 3.3" "ibias ibias_det 0 5u" \
+        "vpgood pgood 0 3.3" "varm arm 0 0" "vclear clear 0 0" "ibias ibias_det 0 5u" \
         {*}$lines $control .end
     join $deck \n
 }
@@ -284,8 +284,9 @@ test det-capacitance-garbled-term {a node capacitance with a garbled term is not
 # STATIC CURRENT
 # At rest in J, np is low, so the padp pull-up carries twice the diode's
 # 5 uA (W=2 nf=2 against W=1) and mpc carries 0.42 of it. nn sits at vddio
-# and the padn pull-up is off, and the skewed inverters, level-downs and
-# window are static gates. The hand sum has no channel-length modulation,
+# and the padn pull-up is off, and the skewed inverters, level-downs,
+# window, upper detectors and disarmed comparator draw nothing. The hand
+# sum has no channel-length modulation,
 # although each mirror output sits further from vddio than the diode (about
 # 3.2 V for the pull-up and 1.8 V for mpc, against 1.2 V), which adds
 # current in these L = 0.5 um devices. So the whole guard must be within

@@ -14,6 +14,9 @@ set guardDefaults {
     trip_p 1.3 trip_n 1.2 cross_p 0
     fire_shift_p 0 fire_shift_n 0 fire_delay_p 1.2n fire_delay_n 1.7n
     fire_width 10n fire_gate 1 fire_stop 1 fire_level 0
+    upper_trip 2.5 cmp_skew 0.1 cmp_delay_1 0.6n cmp_delay_2 0.9n cmp_switch 400n cmp_hold_1 0 cmp_hold_2 0
+    cmp_wake 10n arm_keep 0 se0_level 0.8 fire2_level 0 fire2_level_from 0 fire2_level_to 1
+    end_set_time 0.1n end_clear_time 0.1n
     r_io 330k r_core 180k r_pad 1e12 c_padp 1f
 }
 set tripDefaults [dict merge $guardDefaults {vdd 1.8 vddio 3.3 trip_p 0.9 trip_n 0.8 r_pad 110k}]
@@ -49,11 +52,11 @@ proc tripDeck {{changes {}} {dropPattern {}}} {
 }
 
 # A system deck with the guard's cells dropped from its fill and the
-# stand-in in their place. The options swap the stimulus file and edit
-# (regsub pairs) lines outside .control.
+# stand-in in their place. The options swap the stimulus file and the
+# stand-in file and edit (regsub pairs) lines outside .control.
 proc guardSystemDeck {bench {changes {}} args} {
     global root guardDefaults guardStandins guardCells
-    set options [dict merge {-stimulus {} -edits {}} $args]
+    set options [dict merge [list -stimulus {} -edits {} -standins $guardStandins] $args]
     set lines [split [readText [file join $root build bench system_$bench.spice]] \n]
     set swaps {}
     if {[dict get $options -stimulus] ne {}} {
@@ -64,7 +67,7 @@ proc guardSystemDeck {bench {changes {}} args} {
     dict for {name value} [dict merge $guardDefaults $changes] {
         lappend deck ".param $name=$value"
     }
-    lappend deck ".include $guardStandins"
+    lappend deck ".include [dict get $options -standins]"
 
     set inCell 0
     set inControl 0
@@ -286,7 +289,7 @@ test guard-trip-no-vpadp {a bench without vpadp stops the run} -body {
 # The known run has 10 pF more on padp than on padn, which moves the two
 # undershoot minima of each EOP apart, so a swapped lead is caught.
 set eopKnown {c_padp 10p}
-set eopVectors {v(padp) v(padn) v(xdut.xguard.fire1) v(vddio)}
+set eopVectors {v(padp) v(padn) v(xdut.xguard.fire1) v(xdut.xguard.fire2) v(xdut.arm) v(xdut.clear) v(vddio)}
 
 proc eopKnownWaves {} {
     global eopKnown eopVectors guardWaveCache
@@ -452,6 +455,345 @@ test guard-eop-jk-stimulus {the eop deck given the jk stimulus stops} -body {
     stoppedRun [guardRun eop_jk_stimulus $deck] {holds 14 edges, not 7}
 } -result {1 0 1}
 
+# SCENARIO 2
+# The stand-in's fire2 crosses half of vddio when its delayed comparator
+# does, so fire2_ns is the EOP's own line delay to within the 20 ps step.
+# The known run delays the J-ended EOP by 0.6 ns and the K-ended one by
+# 0.9 ns.
+proc eopDiffWaves {} {
+    global guardWaveCache
+    if {![info exists guardWaveCache(eop_diff)]} {
+        set waves [eopKnownWaves]
+        dict set waves diff [lmap padp [dict get $waves v(padp)] padn [dict get $waves v(padn)] {
+            expr {$padp - $padn}
+        }]
+        set guardWaveCache(eop_diff) $waves
+    }
+    return $guardWaveCache(eop_diff)
+}
+
+# padp - padn rising through level after the SE0-to-J edge of the J-ended
+# (edge 2) or K-ended (edge 5) EOP, in the known run
+proc eopDiffCrossing {eop level} {
+    set edges [guardEdges eop]
+    set from [dict get $edges [expr {$eop eq "j" ? 2 : 5}]]
+    guardCrossing [eopDiffWaves] diff $level rise $from
+}
+
+# A stand-in copy with one net's driver renamed, for the missing-net cases
+proc guardStandinsWithout {name node} {
+    global guardBuild guardStandins
+    set text [readText $guardStandins]
+    if {[regsub -line "^(b\\S+) $node " $text "\\1 ${node}_gone " text] != 1} {
+        error "$node is not driven exactly once in the stand-in"
+    }
+    set path [file join $guardBuild standins_$name.spice]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test guard-eop-fire2-known {fire2_ns J-ended then K-ended, at the stand-in delays} -body {
+    lassign [guardShared eop_known {guardSystemDeck eop_guard $eopKnown}] code figures log
+    list $code [regexp -line {^error:} $log] \
+        [allNear [figureValue $figures fire2_ns] {0.6 0.9} 0.02] \
+        [near [figureValue $figures fire2_j_ns] 0.6 0.02] [near [figureValue $figures fire2_k_ns] 0.9 0.02]
+} -result {0 0 1 1 1}
+
+test guard-eop-fire2-swapped {the longer delay on the J-ended EOP is printed first} -body {
+    lassign [eopRun eop_fire2_swapped {cmp_delay_1 0.9n cmp_delay_2 0.6n}] code figures log
+    list $code [allNear [figureValue $figures fire2_ns] {0.9 0.6} 0.02] \
+        [near [figureValue $figures fire2_j_ns] 0.9 0.02] [near [figureValue $figures fire2_k_ns] 0.6 0.02]
+} -result {0 1 1 1}
+
+# A skew of 250 mV moves the crossing that fire2_ns starts from, and the
+# delays stay as they are.
+test guard-eop-skew {cmp_skew_mv at the stand-in's skew, and fire2 timed from it} -body {
+    lassign [guardShared eop_known {guardSystemDeck eop_guard $eopKnown}] code figures log
+    lassign [eopRun eop_skew_250 {cmp_skew 0.25}] otherCode otherFigures
+    list $code [near [figureValue $figures cmp_skew_mv] 100 0.5] \
+        $otherCode [near [figureValue $otherFigures cmp_skew_mv] 250 0.5] \
+        [allNear [figureValue $otherFigures fire2_ns] {0.6 0.9} 0.02]
+} -result {0 1 0 1 1}
+
+# The sweep takes padp from 0 V to 1 V at the TX, 0.997 V at the pad.
+test guard-eop-skew-bottom-inside {a skew 10 mV above 0 V is found} -body {
+    lassign [eopRun eop_skew_bottom_inside {cmp_skew 0.01}] code figures log
+    list $code [near [figureValue $figures cmp_skew_mv] 10 0.5]
+} -result {0 1}
+
+test guard-eop-skew-bottom-past {cmp_out high with the pads at 0 V stops the run} -body {
+    stoppedRun [eopRun eop_skew_bottom_past {cmp_skew -0.01}] {cmp_out is not low at the start}
+} -result {1 0 1}
+
+test guard-eop-skew-top-inside {a skew just under the sweep's top is found} -body {
+    lassign [eopRun eop_skew_top_inside {cmp_skew 0.99}] code figures log
+    list $code [near [figureValue $figures cmp_skew_mv] 990 0.5]
+} -result {0 1}
+
+test guard-eop-skew-top-past {a skew just over the sweep's top stops the run} -body {
+    stoppedRun [eopRun eop_skew_top_past {cmp_skew 1.01}] {cmp_out is not low at the start and high at the end}
+} -result {1 0 1}
+
+# ARM
+# The skew sweep needs arm high and the transient must start with it low.
+test guard-eop-arm-start {arm is high in the skew sweep and low at the start of the transient} -body {
+    lassign [guardShared eop_known {guardSystemDeck eop_guard $eopKnown}] code figures log
+    set arm [dict get [eopKnownWaves] v(xdut.arm)]
+    set half [expr {[lindex [dict get [eopKnownWaves] v(vddio)] 0] / 2}]
+    set firstHigh {}
+    foreach time [dict get [eopKnownWaves] time] value $arm {
+        if {$value > $half} {
+            set firstHigh $time
+            break
+        }
+    }
+    set edges [guardEdges eop]
+    list $code [string is double -strict [figureValue $figures cmp_skew_mv]] [expr {abs([lindex $arm 0]) < 1e-6}] \
+        [near [guardNs $firstHigh] [guardNs [expr {[dict get $edges 1] + 104.25e-9}]] 0.05]
+} -result {0 1 1 1}
+
+test guard-eop-arm-low-in-sweep {an arm without its DC value stops the run at the skew sweep} -body {
+    set deck [guardSystemDeck eop_guard $eopKnown -edits {{^varm arm vss dc \{vddio\} } {varm arm vss dc 0 }}]
+    list [regexp -all -line {^varm arm vss dc 0 } $deck] \
+        {*}[stoppedRun [guardRun eop_arm_low_in_sweep $deck] {arm is low in the comparator sweep}]
+} -result {1 1 0 1}
+
+test guard-eop-arm-high-at-start {an arm that starts high stops the run} -body {
+    set deck [guardSystemDeck eop_guard $eopKnown -edits {{^(varm arm vss dc \S+ pwl\( 0) 0 } {\1 {vddio} }}]
+    list [regexp -all -line {^varm arm vss dc \S+ pwl\( 0 \{vddio\} } $deck] \
+        {*}[stoppedRun [guardRun eop_arm_high_at_start $deck] {arm is high at the start of the transient}]
+} -result {1 1 0 1}
+
+test guard-eop-no-fsm {a stimulus without fsm_timing stops the run} -body {
+    set deck [guardSystemDeck eop_guard $eopKnown -edits {{^\.subckt fsm_timing } {.subckt fsm_gone }}]
+    lassign [guardRun eop_no_fsm $deck] code figures log
+    list [expr {$code != 0}] [countFigures $figures]
+} -result {1 0}
+
+# LEAD
+# The padn minimum is looked for over the 25 ns after each SE0-to-J edge.
+test guard-eop-lead2 {lead2_ns against the padn minima and fire2 times found from the waveforms} -body {
+    lassign [guardShared eop_known {guardSystemDeck eop_guard $eopKnown}] code figures log
+    set waves [eopKnownWaves]
+    set edges [guardEdges eop]
+    set half [expr {[lindex [dict get $waves v(vddio)] 0] / 2}]
+    set leads {}
+    foreach {start edge} {1 2 4 5} {
+        set fire [guardCrossing $waves v(xdut.xguard.fire2) $half rise [dict get $edges $start]]
+        set from [dict get $edges $edge]
+        lappend leads [guardNs [expr {[guardLowestAt $waves v(padn) $from [expr {$from + 25e-9}]] - $fire}]]
+    }
+    set named [lmap name {lead2_j_ns lead2_k_ns} {figureValue $figures $name}]
+    list $code [expr {abs([lindex $leads 0] - [lindex $leads 1]) > 0.1}] \
+        [allNear [figureValue $figures lead2_ns] $leads 0.005] [allNear $named $leads 0.005]
+} -result {0 1 1 1}
+
+# RUNS THAT MUST STOP, SCENARIO 2
+# With no point below se0_level the comparator never becomes ready.
+test guard-eop-fire2-never {a fire2 that never rises stops the run} -body {
+    stoppedRun [eopRun eop_fire2_never {se0_level -1}] {fire2 did not rise in the J-ended EOP}
+} -result {1 0 1}
+
+test guard-eop-no-fire2-net {a guard without fire2 stops the run} -body {
+    set standins [guardStandinsWithout no_fire2 fire2]
+    stoppedRun [guardRun eop_no_fire2_net [guardSystemDeck eop_guard $eopKnown -standins $standins]] \
+        {fire2 did not rise in the J-ended EOP}
+} -result {1 0 1}
+
+test guard-eop-no-cmp-out {a guard without cmp_out stops the run at the skew sweep} -body {
+    set standins [guardStandinsWithout no_cmp_out cmp_out]
+    stoppedRun [guardRun eop_no_cmp_out [guardSystemDeck eop_guard $eopKnown -standins $standins]] \
+        {cmp_out is not low at the start}
+} -result {1 0 1}
+
+# fire2 is held at vddio for 20 ns from 0.2 ns after or before padp - padn
+# crosses the skew in one EOP of the known run. The comparator does not
+# load the pads, so the crossings are the same in every run.
+proc eopEarlyFire {eop offset} {
+    set from [expr {[eopDiffCrossing $eop 0.1] + $offset}]
+    list fire2_level 1 fire2_level_from [format %.6e $from] fire2_level_to [format %.6e [expr {$from + 20e-9}]]
+}
+
+test guard-eop-fire2-early-j-inside {a J-ended fire2 0.2 ns after the crossing is taken} -body {
+    lassign [eopRun eop_fire2_early_j_inside [eopEarlyFire j 0.2e-9]] code figures log
+    list $code [allNear [figureValue $figures fire2_ns] {0.2 0.9} 0.02]
+} -result {0 1}
+
+test guard-eop-fire2-early-j-past {a J-ended fire2 0.2 ns before the crossing stops the run} -body {
+    stoppedRun [eopRun eop_fire2_early_j_past [eopEarlyFire j -0.2e-9]] {fire2 rose before}
+} -result {1 0 1}
+
+test guard-eop-fire2-early-k-inside {a K-ended fire2 0.2 ns after the crossing is taken} -body {
+    lassign [eopRun eop_fire2_early_k_inside [eopEarlyFire k 0.2e-9]] code figures log
+    list $code [allNear [figureValue $figures fire2_ns] {0.6 0.2} 0.02]
+} -result {0 1}
+
+test guard-eop-fire2-early-k-past {a K-ended fire2 0.2 ns before the crossing stops the run} -body {
+    stoppedRun [eopRun eop_fire2_early_k_past [eopEarlyFire k -0.2e-9]] {fire2 rose before}
+} -result {1 0 1}
+
+# With arm_keep the comparator stays armed after arm falls, and its
+# decision in one EOP is held low until 0.2 ns before or after the next
+# edge. A fire that late comes after that EOP's clear pulse, or leaves
+# fire2 high after it, so a run whose fire2 checks pass still stops, at
+# the end latch. The K-ended EOP's decision is held low until its SE0-to-J
+# edge (cmp_hold_2), so that the kept arming does not fire on the ringing
+# of its K-to-SE0 edge.
+proc eopLateFire {eop offset} {
+    set edges [guardEdges eop]
+    if {$eop eq "j"} {
+        list arm_keep 1 cmp_hold_1 [format %.6e [expr {[dict get $edges 3] + $offset}]] \
+            cmp_hold_2 [dict get $edges 5]
+    } else {
+        list arm_keep 1 cmp_hold_2 [format %.6e [expr {[dict get $edges 6] + $offset}]]
+    }
+}
+
+proc eopLateInside {name eop} {
+    lassign [eopRun $name [eopLateFire $eop -0.2e-9]] code figures log
+    list $code [countFigures $figures] [regexp -line {^error: fire2 } $log] [regexp -line {^error: end_latch } $log]
+}
+
+test guard-eop-fire2-late-j-inside {a J-ended fire2 0.2 ns before the next edge passes the fire2 checks} -body {
+    eopLateInside eop_fire2_late_j_inside j
+} -result {1 0 0 1}
+
+test guard-eop-fire2-late-j-past {a J-ended fire2 0.2 ns after the next edge stops the run} -body {
+    stoppedRun [eopRun eop_fire2_late_j_past [eopLateFire j 0.2e-9]] \
+        {fire2 did not rise in the J-ended EOP before the next edge}
+} -result {1 0 1}
+
+test guard-eop-fire2-late-k-inside {a K-ended fire2 0.2 ns before the next edge passes the fire2 checks} -body {
+    eopLateInside eop_fire2_late_k_inside k
+} -result {1 0 0 1}
+
+test guard-eop-fire2-late-k-past {a K-ended fire2 0.2 ns after the next edge stops the run} -body {
+    stoppedRun [eopRun eop_fire2_late_k_past [eopLateFire k 0.2e-9]] \
+        {fire2 did not rise in the K-ended EOP before the next edge}
+} -result {1 0 1}
+
+# END LATCH
+# The latch sets with a time constant of end_set_time from the fire and
+# clears with one of end_clear_time from the start of the 10 ns clear
+# pulse. Its 10 Mohm leak over 100 fF (1 us) slows the set, so the set
+# time is found by bisection. Set times put the crossing 2 ns before or
+# after the start of the clear pulse (clear through 10% of vddio) of the
+# EOP with the shorter room in the known run.
+# Clear times of 13 ns and 15 ns put it 9.0 ns and 10.4 ns into the pulse.
+proc eopSetCrossing {setTime} {
+    set rate [expr {1.0 / $setTime + 1.0 / 1e-6}]
+    set final [expr {1.0 / $setTime / $rate}]
+    expr {-log(1 - 0.5 / $final) / $rate}
+}
+
+proc eopSetTime {offset} {
+    set waves [eopKnownWaves]
+    set edges [guardEdges eop]
+    set half [expr {[lindex [dict get $waves v(vddio)] 0] / 2}]
+    set room {}
+    foreach start {1 4} {
+        set from [dict get $edges $start]
+        set fire [guardCrossing $waves v(xdut.xguard.fire2) $half rise $from]
+        set clear [guardCrossing $waves v(xdut.clear) [expr {$half / 5}] rise $from]
+        lappend room [expr {$clear - $fire}]
+    }
+    set target [expr {[tcl::mathfunc::min {*}$room] + $offset}]
+    set low 1e-10
+    set high 5e-7
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {[eopSetCrossing $middle] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    format %.6e $low
+}
+
+test guard-eop-end-set-inside {end_latch set 2 ns before the clear pulse is taken} -body {
+    lassign [eopRun eop_end_set_inside [list end_set_time [eopSetTime -2e-9]]] code figures log
+    list $code [regexp -line {^error:} $log] [near [figureValue $figures fire2_j_ns] 0.6 0.02]
+} -result {0 0 1}
+
+test guard-eop-end-set-past {end_latch that would set 2 ns into the clear pulse stops the run} -body {
+    stoppedRun [eopRun eop_end_set_past [list end_set_time [eopSetTime 2e-9]]] {end_latch was not set}
+} -result {1 0 1}
+
+test guard-eop-end-clear-inside {end_latch cleared 9.0 ns into the clear pulse is taken} -body {
+    lassign [eopRun eop_end_clear_inside {end_clear_time 13n}] code figures log
+    list $code [regexp -line {^error:} $log] [near [figureValue $figures fire2_j_ns] 0.6 0.02]
+} -result {0 0 1}
+
+test guard-eop-end-clear-past {end_latch cleared 10.4 ns into the clear pulse stops the run} -body {
+    stoppedRun [eopRun eop_end_clear_past {end_clear_time 15n}] {end_latch was not cleared by the J-ended}
+} -result {1 0 1}
+
+# With arm_keep fire2 stays high in J after the clear pulse, which sets the
+# latch again. The K-ended EOP is held as in the late cases above.
+test guard-eop-end-again {end_latch set again after its clear pulse stops the run} -body {
+    stoppedRun [eopRun eop_end_again [list arm_keep 1 cmp_hold_2 [dict get [guardEdges eop] 5]]] \
+        {end_latch is high again at the edge after the J-ended}
+} -result {1 0 1}
+
+test guard-eop-no-end-latch {a guard without end_latch stops the run} -body {
+    set standins [guardStandinsWithout no_end_latch end_latch]
+    stoppedRun [guardRun eop_no_end_latch [guardSystemDeck eop_guard $eopKnown -standins $standins]] \
+        {end_latch was not set}
+} -result {1 0 1}
+
+# ONE-BIT EOP
+# The one-bit EOP arms 1 ns after its J edge leaves the TX. The known
+# comparator wakes 10 ns later, when padp is back at the pads, and never
+# becomes ready. Woken after 0.1 ns it still sees both pads low, becomes
+# ready and fires on the edge.
+proc eopDribbleRises {waves} {
+    set edges [guardEdges eop]
+    set half [expr {[lindex [dict get $waves v(vddio)] 0] / 2}]
+    set rises {}
+    set wasHigh {}
+    foreach time [dict get $waves time] fire [dict get $waves v(xdut.xguard.fire2)] {
+        set high [expr {$fire > $half}]
+        if {$wasHigh eq "0" && $high && $time >= [dict get $edges 6]} {
+            lappend rises $time
+        }
+        set wasHigh $high
+    }
+    return $rises
+}
+
+test guard-eop-dribble-quiet {a comparator woken after J is back gives no one-bit fire} -body {
+    lassign [guardShared eop_known {guardSystemDeck eop_guard $eopKnown}] code figures log
+    list $code [figureValue $figures dribble_s2_fires] [llength [eopDribbleRises [eopKnownWaves]]]
+} -result {0 0 0}
+
+test guard-eop-dribble-fire {a comparator woken at once fires once in the one-bit EOP} -body {
+    lassign [eopRun eop_dribble_fire {cmp_wake 0.1n}] code figures log
+    set edges [guardEdges eop]
+    set rises [eopDribbleRises [guardWaves eop_dribble_fire $eopVectors]]
+    list $code [figureValue $figures dribble_s2_fires] [llength $rises] \
+        [expr {[lindex $rises 0] > [dict get $edges 7]}]
+} -result {0 1 1 1}
+
+# fire2 is held at a level from 100 ns after the K-ended EOP's SE0-to-J
+# edge, after its clear pulse and before the one-bit EOP. The end latch
+# does not see that level.
+proc eopHeld {level} {
+    set edges [guardEdges eop]
+    list fire2_level $level fire2_level_from [format %.6e [expr {[dict get $edges 5] + 100e-9}]]
+}
+
+test guard-eop-dribble-start-under {fire2 held just under half of vddio at the one-bit EOP gives no fire} -body {
+    lassign [eopRun eop_dribble_start_under [eopHeld 0.49]] code figures log
+    list $code [figureValue $figures dribble_s2_fires]
+} -result {0 0}
+
+test guard-eop-dribble-start-over {fire2 held just over half of vddio at the one-bit EOP stops the run} -body {
+    stoppedRun [eopRun eop_dribble_start_over [eopHeld 0.51]] {fire2 is high at the start of the one-bit EOP}
+} -result {1 0 1}
+
 # JK
 # The pattern, with J before and after it, changes state 14 times, 7 of them
 # J to K. A padp trip at 2 V with padn's out of reach fires at each J-to-K
@@ -477,19 +819,22 @@ test guard-jk-edges {a fire at every edge gives 14 windows} -body {
 
 test guard-jk-floor {floor_v and windows against a minimum and count made from the waveforms} -body {
     lassign [guardShared jk_edges {guardSystemDeck jk_guard $jkEdges}] code figures log
-    set waves [guardWaves jk_edges {v(padp) v(padn) v(xdut.xguard.fire1) v(vddio)}]
+    set waves [guardWaves jk_edges {v(padp) v(padn) v(xdut.xguard.fire1) v(xdut.xguard.fire2) v(vddio)}]
     set half [expr {[lindex [dict get $waves v(vddio)] 0] / 2}]
     set floor {}
     set rises 0
     set wasHigh {}
-    foreach padp [dict get $waves v(padp)] padn [dict get $waves v(padn)] fire [dict get $waves v(xdut.xguard.fire1)] {
+    foreach padp [dict get $waves v(padp)] padn [dict get $waves v(padn)] \
+            fire1 [dict get $waves v(xdut.xguard.fire1)] fire2 [dict get $waves v(xdut.xguard.fire2)] {
         set upper [expr {max($padp, $padn)}]
         if {$floor eq {} || $upper < $floor} {
             set floor $upper
         }
-        set high [expr {$fire > $half}]
-        if {$wasHigh eq "0" && $high} {
-            incr rises
+        set high [list [expr {$fire1 > $half}] [expr {$fire2 > $half}]]
+        foreach was $wasHigh now $high {
+            if {$was eq "0" && $now} {
+                incr rises
+            }
         }
         set wasHigh $high
     }
@@ -519,6 +864,39 @@ test guard-jk-start-under {fire1 starting just under half of vddio counts every 
 
 test guard-jk-start-over {fire1 starting just over half of vddio stops the run} -body {
     stoppedRun [jkRun jk_start_over [dict merge $jkFalls {fire_level 0.51}]] {fire1 is high at the start}
+} -result {1 0 1}
+
+# fire2 is held from 1 us just over or just under half of vddio, which
+# adds one window or none to the fire1 windows.
+test guard-jk-fire2 {a fire2 edge is counted with the fire1 windows} -body {
+    lassign [jkRun jk_fire2 [dict merge $jkFalls {fire2_level 0.51 fire2_level_from 1u}]] code figures log
+    list $code [regexp -line {^error:} $log] [figureValue $figures windows]
+} -result {0 0 8}
+
+test guard-jk-fire2-under {fire2 held just under half of vddio adds no window} -body {
+    lassign [jkRun jk_fire2_under [dict merge $jkFalls {fire2_level 0.49 fire2_level_from 1u}]] code figures log
+    list $code [figureValue $figures windows]
+} -result {0 7}
+
+test guard-jk-fire2-alone {a fire2 edge alone gives one window} -body {
+    lassign [jkRun jk_fire2_alone [dict merge $jkFalls {fire_gate 0 fire2_level 0.51 fire2_level_from 1u}]] \
+        code figures log
+    list $code [figureValue $figures windows]
+} -result {0 1}
+
+test guard-jk-fire2-start-under {fire2 starting just under half of vddio counts every window} -body {
+    lassign [jkRun jk_fire2_start_under [dict merge $jkFalls {fire2_level 0.49}]] code figures log
+    list $code [figureValue $figures windows]
+} -result {0 7}
+
+test guard-jk-fire2-start-over {fire2 starting just over half of vddio stops the run} -body {
+    stoppedRun [jkRun jk_fire2_start_over [dict merge $jkFalls {fire2_level 0.51}]] {fire2 is high at the start}
+} -result {1 0 1}
+
+test guard-jk-no-fire2-net {a guard without fire2 stops the run} -body {
+    set standins [guardStandinsWithout jk_no_fire2 fire2]
+    lassign [jkRun jk_no_fire2_net $jkFalls -standins $standins] code figures log
+    list [expr {$code != 0}] [countFigures $figures] [regexp -line {^error: } $log]
 } -result {1 0 1}
 
 test guard-jk-edge-count {a stimulus declaring 13 or 15 edges stops the run} -body {

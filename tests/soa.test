@@ -316,6 +316,69 @@ test soa-netlist-syntax {continuations, comments, parameters, upper case, .contr
         [regexp -line {^soa: violation xdut\.xm1 vds } $log] [regexp -line {^soa: violation mn vds } $log]
 } -result {0 2 1 1}
 
+# PAD-FACING DEVICES
+test soa-gates-only {with gates alone on both pads, violations are counted and no forward figure is printed} -body {
+    lassign [soaRun -netlist $soaCases/gates.sp $soaWaves/gate_over.raw] code figures log
+    list $code [figureValue $figures soa_violations] [figureValue $figures soa_forward_mv] \
+        [regexp -line {^soa: violation xn vgs peak 5\.51 V for 0\.20 ns} $log] \
+        [regexp -line {^soa: no pad faces a MOS drain or source, so .* soa_forward_mv is not printed$} $log]
+} -result {0 1 missing 1 1}
+
+test soa-gate-inside {a thick gate on a pad at 5.49 V held 0.2 ns does not count} -body {
+    lassign [soaRun -netlist $soaCases/gates.sp $soaWaves/gate_inside.raw] code figures log
+    list $code [figureValue $figures soa_violations]
+} -result {0 0}
+
+test soa-gate-short {a thick gate on a pad at 5.51 V held 0.19 ns does not count} -body {
+    lassign [soaRun -netlist $soaCases/gates.sp $soaWaves/gate_short.raw] code figures log
+    list $code [figureValue $figures soa_violations]
+} -result {0 0}
+
+test soa-pad-gate-only {a pad that reaches only a gate is judged, and the forward figure comes from the other pad} -body {
+    lassign [soaRun -netlist $soaCases/core.sp -pads "padp gn" $soaWaves/core_n_vds_over.raw] code figures log
+    list $code [figureValue $figures soa_violations] [figureValue $figures soa_forward_mv] \
+        [regexp -line {^soa: pad gn faces gates only, so soa_forward_mv comes from padp$} $log]
+} -result {0 1 0.0 1}
+
+test soa-mixed-junction-first {a junction pad named first sets the forward figure, the gate-only pad adds nothing} -body {
+    lassign [soaRun -netlist $soaCases/mixed.sp -pads "padp padn" $soaWaves/mixed.raw] code figures log
+    list $code [figureValue $figures soa_violations] [figureValue $figures soa_forward_mv] \
+        [regexp -line {^soa: pad padn faces gates only, so soa_forward_mv comes from padp$} $log] \
+        [regexp -line {^soa: .* at xd drain \(padp\)} $log]
+} -result {0 0 500.0 1 1}
+
+test soa-mixed-junction-second {a junction pad named second sets the forward figure, the gate-only pad adds nothing} -body {
+    lassign [soaRun -netlist $soaCases/mixed.sp -pads "padn padp" $soaWaves/mixed.raw] code figures log
+    list $code [figureValue $figures soa_violations] [figureValue $figures soa_forward_mv] \
+        [regexp -line {^soa: pad padn faces gates only, so soa_forward_mv comes from padp$} $log] \
+        [regexp -line {^soa: .* at xd drain \(padp\)} $log]
+} -result {0 0 500.0 1 1}
+
+test soa-facing-classes {each pad's facing devices are noted by class} -body {
+    lassign [soaRun -netlist $soaCases/core_gate.sp $soaWaves/core_gate.raw] code figures log
+    list $code [figureValue $figures soa_violations] \
+        [regexp -line {^soa: pad padp faces 1 thick device$} $log] \
+        [regexp -line {^soa: pad padn faces 1 core device$} $log]
+} -result {0 0 1 1}
+
+test soa-kit-on-pad {a kit resistor on a pad is noted and judged by nothing without -thick-pads} -body {
+    lassign [soaRun -netlist $soaCases/kit_pad.sp $soaWaves/padp_deeper.raw] code figures log
+    list $code [figureValue $figures soa_forward_mv] \
+        [regexp -line {^soa: pad padn touches xr, a sky130_fd_pr__res_high_po_0p35 with no SOA class$} $log]
+} -result {0 500.0 1}
+
+test soa-thick-pads-pass {-thick-pads passes thick devices on both pads and prints both figures} -body {
+    lassign [soaRun -netlist $soaCases/thick.sp -thick-pads $soaWaves/thick_n_vgs_over.raw] code figures log
+    list $code [figureValue $figures soa_violations] [expr {[figureValue $figures soa_forward_mv] ne "missing"}] \
+        [regexp -line {^soa: every device on a pad is a thick-oxide device$} $log]
+} -result {0 1 1 1}
+
+test soa-netlist-only {-netlist-only judges the netlist alone and prints no figure} -body {
+    lassign [soaRun -netlist $soaCases/thick.sp -thick-pads -netlist-only] code figures log
+    list $code [countFigures $figures] [regexp -line {^soa: every device on a pad is a thick-oxide device$} $log] \
+        [regexp -line {^soa: netlist only, no run judged$} $log]
+} -result {0 0 1 1}
+
 # RAW FORMATS
 test soa-ascii-plots {every transient plot of an ASCII file is judged, an operating point is passed over} -body {
     lassign [soaRun -netlist $soaCases/core.sp $soaWaves/plots.raw] code figures log
@@ -481,8 +544,36 @@ test soa-pad-untouched {a pad name that no device touches ends the run} -body {
     stoppedRun [soaRun -netlist $soaCases/core.sp -pads "padp nowhere" $soaWaves/core_n_vds_over.raw] {pad nowhere}
 } -result {1 0 1}
 
-test soa-pad-gate-only {a pad that reaches only a gate faces no junction and ends the run} -body {
-    stoppedRun [soaRun -netlist $soaCases/core.sp -pads "padp gn" $soaWaves/core_n_vds_over.raw] {pad gn}
+test soa-pad-no-mos {a pad that reaches only a resistor and a capacitor ends the run} -body {
+    stoppedRun [soaRun -netlist $soaCases/no_mos.sp $soaWaves/padp_deeper.raw] {no MOS gate, drain or source is on pad padn}
+} -result {1 0 1}
+
+test soa-thick-pads-core-second {with -thick-pads, a core gate on the second pad named ends the run} -body {
+    stoppedRun [soaRun -netlist $soaCases/core_gate.sp -thick-pads -pads "padp padn" $soaWaves/core_gate.raw] \
+        {xc \(sky130_fd_pr__nfet_01v8\) gate on padn}
+} -result {1 0 1}
+
+test soa-thick-pads-core-first {with -thick-pads, a core gate on the first pad named ends the run} -body {
+    stoppedRun [soaRun -netlist $soaCases/core_gate.sp -thick-pads -pads "padn padp" $soaWaves/core_gate.raw] \
+        {xc \(sky130_fd_pr__nfet_01v8\) gate on padn}
+} -result {1 0 1}
+
+test soa-thick-pads-cell {with -thick-pads, a standard cell transistor on a pad ends the run} -body {
+    stoppedRun [soaRun -netlist $soaCases/cell.sp -pads padp -thick-pads $soaWaves/cell_inside.raw] \
+        {xinv\.x0 \(sky130_fd_pr__nfet_01v8\) source on padp}
+} -result {1 0 1}
+
+test soa-thick-pads-kit {with -thick-pads, a kit resistor on a pad ends the run} -body {
+    stoppedRun [soaRun -netlist $soaCases/kit_pad.sp -thick-pads $soaWaves/padp_deeper.raw] \
+        {xr \(sky130_fd_pr__res_high_po_0p35\) on padn}
+} -result {1 0 1}
+
+test soa-netlist-only-core {-netlist-only with -thick-pads still ends the run on a core gate} -body {
+    stoppedRun [soaRun -netlist $soaCases/core_gate.sp -thick-pads -netlist-only] {xc }
+} -result {1 0 1}
+
+test soa-netlist-only-raw {-netlist-only with a raw file given ends the run} -body {
+    stoppedRun [soaRun -netlist $soaCases/thick.sp -netlist-only $soaWaves/thick_n_vgs_over.raw] {netlist-only}
 } -result {1 0 1}
 
 test soa-no-kit {a standard cell with no PDK to read it from ends the run} -body {

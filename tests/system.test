@@ -425,6 +425,114 @@ test system-stimulus-jk {the jk stimulus holds the 14 changes of the 32-bit patt
     systemStimulusCheck jk $sequence 1.1
 } -result {14 {}}
 
+# FSM TIMING
+# arm and clear of the fsm_timing subcircuit as ramps (start, duration,
+# from, to), with arm's DC value. Read as a list, a PWL value {vddio}
+# loses its braces.
+proc systemFsmRamps {text source} {
+    if {![regexp {\n\.subckt fsm_timing arm clear vss\n(.*?)\n\.ends\n} $text -> body]} {
+        error "no fsm_timing subcircuit"
+    }
+    regsub -all {\n\+} $body { } body
+    if {![regexp -line "^$source (\\S+) vss (?:dc (\\S+) )?pwl\\((.*)\\)\\s*\$" $body -> node dc points]} {
+        error "no PWL source $source in fsm_timing"
+    }
+    set pairs {}
+    foreach {time value} $points {
+        if {$value ni {0 vddio} || ![string is double -strict $time]} {
+            error "$source holds the point $time $value"
+        }
+        lappend pairs $time $value
+    }
+    set ramps {}
+    foreach {time value} [lrange $pairs 2 end] {previousTime previousValue} [lrange $pairs 0 end-2] {
+        if {$time <= $previousTime} {
+            error "$source goes back in time at $time"
+        }
+        if {$value ne $previousValue} {
+            lappend ramps [list $previousTime [expr {$time - $previousTime}] $previousValue $value]
+        }
+    }
+    list $node $dc [lrange $pairs 0 1] [lrange $pairs end-1 end] $ramps
+}
+
+# Ramps expected from rise and fall times, each 0.5 ns long
+proc systemFsmExpected {edges} {
+    set ramps {}
+    foreach {rise fall} $edges {
+        lappend ramps [list $rise 0.5e-9 0 vddio] [list $fall 0.5e-9 vddio 0]
+    }
+    return $ramps
+}
+
+proc systemFsmCheck {kind armEdges clearEdges armDc} {
+    lassign [systemStimulus $kind] code output
+    if {$code != 0} {
+        return "stimulus.tcl exited with $code"
+    }
+    set text [readText $output]
+    regexp -line {^\.param t_stop=(\S+)$} $text -> stop
+    set problems {}
+    # clear starts high and falls at 10 ns, the reset after power-up
+    foreach source {varm vclear} node {arm clear} expected [list $armEdges $clearEdges] dc [list $armDc {}] \
+            start {{0 0} {0 vddio}} reset [list {} [list [list 10e-9 0.5e-9 vddio 0]]] {
+        lassign [systemFsmRamps $text $source] foundNode foundDc first last ramps
+        if {$foundNode ne $node || $foundDc ne $dc} {
+            lappend problems "$source drives $foundNode with DC value $foundDc"
+        }
+        if {$first ne $start || abs([lindex $last 0] - $stop) > 1e-13 || [lindex $last 1] ne "0"} {
+            lappend problems "$source starts at $first and ends at $last"
+        }
+        set want [concat $reset [systemFsmExpected $expected]]
+        if {[llength $ramps] != [llength $want]} {
+            lappend problems "$source has [llength $ramps] ramps, not [llength $want]"
+            continue
+        }
+        foreach ramp $ramps wanted $want {
+            lassign $ramp start duration from to
+            lassign $wanted wantStart wantDuration wantFrom wantTo
+            if {abs($start - $wantStart) > 1e-13 || abs($duration - $wantDuration) > 1e-13
+                    || $from ne $wantFrom || $to ne $wantTo} {
+                lappend problems "$source ramp $ramp, not $wanted"
+            }
+        }
+    }
+    return $problems
+}
+
+proc systemStimulusEdges {kind} {
+    lassign [systemStimulus $kind] code output
+    set edges [dict create]
+    foreach {- index value} [regexp -all -inline -line {^\.csparam t_edge(\d+)=(\S+)$} [readText $output]] {
+        dict set edges $index $value
+    }
+    return $edges
+}
+
+# Each two-bit EOP arms 104 ns after its SE0 starts (edges 1 and 4) and
+# disarms 35 ns after its SE0-to-J edge (edges 2 and 5). The one-bit EOP
+# arms 83 ns after its SE0 starts (edge 6) and disarms 21 ns later. clear
+# is high for 10 ns from each fall of arm.
+test system-stimulus-fsm-eop {arm and clear of the eop stimulus sit at the FSM's times from its edges} -body {
+    set edges [systemStimulusEdges eop]
+    set arm {}
+    foreach {start end} {1 2 4 5} {
+        lappend arm [expr {[dict get $edges $start] + 104e-9}] [expr {[dict get $edges $end] + 35e-9}]
+    }
+    set oneBit [expr {[dict get $edges 6] + 83e-9}]
+    lappend arm $oneBit [expr {$oneBit + 21e-9}]
+    set clear {}
+    foreach {rise fall} $arm {
+        lappend clear $fall [expr {$fall + 10e-9}]
+    }
+    list [systemFsmCheck eop $arm $clear {{vddio}}] [expr {$oneBit > [dict get $edges 7]}] \
+        [expr {[lindex $arm 0] < [dict get $edges 2] && [lindex $arm 2] < [dict get $edges 5]}]
+} -result {{} 1 1}
+
+test system-stimulus-fsm-jk {arm and clear of the jk stimulus stay low} -body {
+    systemFsmCheck jk {} {} 0
+} -result {}
+
 test system-stimulus-unknown {an unknown stimulus kind exits with no file} -body {
     lassign [systemStimulus nokit] code output
     list [expr {$code != 0}] [file exists $output]

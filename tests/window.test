@@ -131,10 +131,13 @@ proc windowWave {name} {
 
 # GUARD RUNS
 # The guard at tt on ideal sources, en at vdd, clk, cal and trim at 0 and
-# 5 uA drawn out of ibias_det. driven and pgood stay at vddio unless the
-# case gives them sources.
-proc windowDeck {title stop sources} {
+# 5 uA drawn out of ibias_det. arm stays at 0 unless the case gives it a
+# source.
+proc windowDeck {title stop sources {vectors {}}} {
     global env windowGuard windowVectors
+    if {$vectors eq {}} {
+        set vectors $windowVectors
+    }
     set models [file join $env(PDK_ROOT) $env(PDK) libs.tech combined]
     set deck [list "* $title" \
         ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
@@ -144,29 +147,33 @@ proc windowDeck {title stop sources} {
     }
     lappend deck ".include [file join $models rescap res_typical__cap_typical.spice]" \
         ".include $windowGuard" \
-        "xguard padp padn 0 en 0 0 0 0 0 0 0 ibias_det driven pgood slow vddio vdd 0 guard" \
+        "xguard padp padn 0 en 0 0 0 0 0 0 0 ibias_det pgood arm clear slow vddio vdd 0 guard" \
         "vvddio vddio 0 3.3" "vvdd vdd 0 1.8" "ven en 0 1.8" "ibias ibias_det 0 5u"
-    dict for {name value} [dict merge {vdriven 3.3 vpgood 3.3} $sources] {
-        set node [dict get {vpadp padp vpadn padn vdriven driven vpgood pgood} $name]
+
+    # pgood is low and clear high for the first 5 ns, as after power-up,
+    # so the latches start cleared
+    set defaults {vpgood {pwl(0 0 5n 0 5.5n 3.3)} varm 0 vclear {pwl(0 3.3 5n 3.3 5.5n 0)}}
+    dict for {name value} [dict merge $defaults $sources] {
+        set node [dict get {vpadp padp vpadn padn vpgood pgood varm arm vclear clear} $name]
         lappend deck "$name $node 0 $value"
     }
     lappend deck .control "set num_threads=1" "tran 20p ${stop}n 0 20p" \
-        "set wr_singlescale" "set wr_vecnames" "wrdata waves.txt [join $windowVectors]" .endc .end
+        "set wr_singlescale" "set wr_vecnames" "wrdata waves.txt [join $vectors]" .endc .end
     join $deck \n
 }
 
-# Runs the deck as build/test/window/NAME and returns its table
-proc windowRun {name stop sources} {
+proc windowRun {name stop sources {vectors {}}} {
     global root windowVectors
-    lassign [runStandin window $name [windowDeck $name $stop $sources]] code figures log
+    if {$vectors eq {}} {
+        set vectors $windowVectors
+    }
+    lassign [runStandin window $name [windowDeck $name $stop $sources $vectors]] code figures log
     if {$code != 0 || [regexp -line {^(error|Error)} $log]} {
         error "run $name failed with exit code $code"
     }
-    windowTable [file join $root build test window $name waves.txt] $windowVectors
+    windowTable [file join $root build test window $name waves.txt] $vectors
 }
 
-# Pad sources of a line that starts in the first state and changes to each
-# next state at the time given in ns, over a 4 ns edge
 proc windowLine {states} {
     set levels {J {3.3 0} K {0 3.3} SE0 {0 0}}
     lassign [dict get $levels [lindex $states 0]] padp padn
@@ -285,13 +292,13 @@ test window-k-j {a driven K-to-J edge does not fire} -body {
 
 # UNDRIVEN SE0
 # The driver lets go of padp in J at 20 ns, and padp decays through the
-# receiver's 15 kohm as 3.3 V exp(-(t - 20 ns) / 150 ns). It passes 2.5 V at
-# 61.6 ns, where driven falls, and dp falls about 150 ns after that.
+# receiver's 15 kohm as 3.3 V exp(-(t - 20 ns) / 150 ns). The padp upper
+# detector lets driven fall near 2.5 V at about 60 ns, and dp falls about
+# 150 ns after that.
 test window-undriven-se0 {padp decaying from an undriven J to SE0 does not fire} -body {
     set sources {
         vpadp {exp(3.3 0 20n 150n 1u 150n)}
         vpadn 0
-        vdriven {pwl(0 3.3 61.6n 3.3 62.6n 0)}
     }
     set table [windowRun undriven_se0 500 $sources]
     list [windowCount $table dp fall 200 480] [windowCount $table fire1 rise 0 480]
@@ -299,8 +306,8 @@ test window-undriven-se0 {padp decaying from an undriven J to SE0 does not fire}
 
 # HOLD-OFF
 # After the J-to-SE0 fire, padn goes to 1.2 V for 3 ns at 40 ns, so the
-# detectors see K and then SE0 again. driven stays high, so only the
-# hold-off can keep the second falling edge from firing.
+# detectors see K and then SE0 again. The memory of the driven J still
+# holds, so only the hold-off can keep the second falling edge from firing.
 test window-holdoff-k-glitch {a K glitch in the SE0 after a fire does not fire again} -body {
     set sources [dict replace [windowLine {J 20 SE0}] vpadn {pwl(0 0 40n 0 41n 1.2 44n 1.2 45n 0)}]
     set table [windowRun holdoff_k_glitch 100 $sources]
@@ -314,3 +321,66 @@ test window-pgood-low {pgood low through a J-to-SE0 edge blocks the fire} -body 
     set table [windowRun pgood_low 80 $sources]
     list [windowCount $table dp fall 20 40] [windowCount $table fire1 rise 0 60]
 } -result {1 0}
+
+# RELEASE
+# The hold-off clears once padp passes the upper detector's trip, so the
+# J-to-SE0 edge after a J fires again. A padp excursion inside SE0 that
+# lifts dp but stays under that trip does not clear it.
+test window-release-j {the J-to-SE0 edge after a J that ended an SE0 fires again} -body {
+    set table [windowRun release_j 300 [windowLine {J 20 SE0 180 J 230 SE0}]]
+    list [windowCount $table fire1 rise 20 100] [windowCount $table fire1 rise 180 300]
+} -result {1 1}
+
+test window-holdoff-j-glitch {a padp excursion to 1.2 V in the SE0 after a fire does not fire again} -body {
+    set sources [dict replace [windowLine {J 20 SE0}] \
+        vpadp {pwl(0 3.3 20n 3.3 24n 0 40n 0 41n 1.2 44n 1.2 45n 0)}]
+    set table [windowRun holdoff_j_glitch 100 $sources]
+    list [windowCount $table fire1 rise 20 40] [windowCount $table dp rise 40 50] \
+        [windowCount $table dp fall 40 60] [windowCount $table fire1 rise 40 80]
+} -result {1 1 1 0}
+
+# COMPARATOR
+# arm and clear follow the FSM's timing: arm rises 83 to 104 ns after SE0
+# begins and falls, with a clear pulse, some tens of ns after the fire.
+set comparatorVectors {v(xguard.fire2) v(xguard.cmp_ready) v(xguard.end_latch) v(xguard.cmp_out)}
+
+test window-cmp-fire-once {armed in SE0, the comparator fires once at SE0 to J and the end latch holds until clear} -body {
+    set sources [dict merge [windowLine {J 20 SE0 187 J}] {
+        varm {pwl(0 0 124n 0 124.5n 3.3 225n 3.3 225.5n 0)}
+        vclear {pwl(0 3.3 5n 3.3 5.5n 0 240n 0 240.5n 3.3 250n 3.3 250.5n 0)}
+    }]
+    set table [windowRun cmp_fire_once 300 $sources $comparatorVectors]
+    list [windowCount $table cmp_ready rise 124 187] [windowCount $table fire2 rise 0 187] \
+        [windowCount $table fire2 rise 187 300] [windowCount $table end_latch rise 187 200] \
+        [windowCount $table end_latch fall 187 240] [windowCount $table end_latch fall 240 260]
+} -result {1 0 1 1 0 1}
+
+# A one-bit EOP after hub dribble: J is back at 102 ns and the FSM arms at
+# 103 ns, 83 ns after SE0 began.
+test window-cmp-one-bit-arm {a comparator armed with padp already back in J never fires} -body {
+    set sources [dict merge [windowLine {J 20 SE0 102 J}] {
+        varm {pwl(0 0 103n 0 103.5n 3.3 163n 3.3 163.5n 0)}
+    }]
+    set table [windowRun cmp_one_bit_arm 200 $sources $comparatorVectors]
+    list [windowCount $table cmp_out rise 103 163] [windowCount $table cmp_ready rise 0 200] \
+        [windowCount $table fire2 rise 0 200]
+} -result {1 0 0}
+
+# The same with a 20 ns padp edge, so padp is still under the detector
+# trip for a few ns after arm rises.
+test window-cmp-one-bit-slow {a comparator armed during a slow SE0-to-J edge never fires} -body {
+    set sources {
+        vpadp {pwl(0 3.3 20n 3.3 40n 0 102n 0 122n 3.3)}
+        vpadn 0
+        varm {pwl(0 0 103n 0 103.5n 3.3 163n 3.3 163.5n 0)}
+    }
+    set table [windowRun cmp_one_bit_slow 200 $sources $comparatorVectors]
+    list [windowCount $table cmp_out rise 103 163] [windowCount $table cmp_ready rise 0 200] \
+        [windowCount $table fire2 rise 0 200]
+} -result {1 0 0}
+
+test window-cmp-jk-disarmed {J/K traffic with arm low gives no fire2} -body {
+    set table [windowRun cmp_jk_disarmed 420 [windowLine {J 20 K 100 J 180 K 260 J 340 K}] \
+        $comparatorVectors]
+    list [windowCount $table cmp_out rise 0 420] [windowCount $table fire2 rise 0 420]
+} -result {0 0}

@@ -34,6 +34,7 @@ namespace eval soa {
     variable devices {}
     variable padOf [dict create]
     variable unjudged [dict create]
+    variable padKit {}  ;# kit devices with no SOA class on a pad
     variable notes {}
 }
 
@@ -298,6 +299,8 @@ proc soa::expand {elements prefix portMap stack} {
     variable classOf
     variable devices
     variable unjudged
+    variable padOf
+    variable padKit
 
     foreach element $elements {
         lassign $element words where
@@ -325,6 +328,16 @@ proc soa::expand {elements prefix portMap stack} {
                 }
                 if {[regexp {^sky130_fd_pr__(res|cap|pnp|npn|diode)_} $cell]} {
                     dict incr unjudged $cell
+                    set onPads {}
+                    foreach node $nodes {
+                        set net [flatNet $node $prefix $portMap]
+                        if {[dict exists $padOf $net]} {
+                            lappend onPads [dict get $padOf $net]
+                        }
+                    }
+                    foreach pad [lsort -unique $onPads] {
+                        lappend padKit [list $path $cell $pad]
+                    }
                     continue
                 }
                 if {[string match sky130_fd_pr__*fet_* $cell]} {
@@ -833,6 +846,7 @@ proc soa::main {arguments} {
     variable devices
     variable padOf
     variable unjudged
+    variable padKit
     variable notes
     variable topElements
     variable openSubckts
@@ -849,6 +863,8 @@ proc soa::main {arguments} {
     set pads {padp padn}
     set netlist {}
     set raws {}
+    set thickPads 0
+    set netlistOnly 0
     for {set index 0} {$index < [llength $arguments]} {incr index} {
         set argument [lindex $arguments $index]
         switch -glob -- $argument {
@@ -857,6 +873,12 @@ proc soa::main {arguments} {
                     fail "$argument needs a value"
                 }
                 set [string range $argument 1 end] [lindex $arguments [incr index]]
+            }
+            -thick-pads {
+                set thickPads 1
+            }
+            -netlist-only {
+                set netlistOnly 1
             }
             -- {
                 lappend raws {*}[lrange $arguments [incr index] end]
@@ -881,7 +903,11 @@ proc soa::main {arguments} {
         }
         set netlist [file join $folder run.sp]
     }
-    if {$raws eq {}} {
+    if {$netlistOnly} {
+        if {$raws ne {}} {
+            fail "-netlist-only reads no raw file, but [lindex $raws 0] was given"
+        }
+    } elseif {$raws eq {}} {
         if {$folder eq {}} {
             fail "no raw file given and SIGNOFF_DIR is not set"
         }
@@ -904,15 +930,11 @@ proc soa::main {arguments} {
         note $line
     }
 
-    # Pairs, junctions and pads
+    # Pairs and junctions
     set pairGroups [dict create]
     set junctionGroups [dict create]
     set nodeUser [dict create]
     set classCount {core 0 thick 0}
-    set facing [dict create]
-    foreach pad $pads {
-        dict set facing $pad {}
-    }
     foreach device $devices {
         lassign $device path model class type drain gate source body
         dict incr classCount $class
@@ -926,17 +948,6 @@ proc soa::main {arguments} {
         dict lappend pairGroups [list $gate $source $gateVolts] [list $path vgs]
         dict lappend pairGroups [list $gate $drain $gateVolts] [list $path vgd]
         dict lappend pairGroups [list $drain $source $drainVolts] [list $path vds]
-        foreach node [list $drain $source] {
-            if {[dict exists $padOf $node]} {
-                set pad [dict get $padOf $node]
-                if {$path ni [dict get $facing $pad]} {
-                    dict lappend facing $pad $path
-                }
-            }
-        }
-    }
-    foreach device $devices {
-        lassign $device path model class type drain gate source body
         foreach terminal {drain source} node [list $drain $source] {
             if {[dict exists $padOf $node]} {
                 dict lappend junctionGroups [list $body $node $type] [list $path $terminal $node]
@@ -955,11 +966,87 @@ proc soa::main {arguments} {
         }
         note "not judged, no limit: [join $kinds {, }]"
     }
-    dict for {pad paths} $facing {
-        if {$paths eq {}} {
-            fail "no MOS drain or source is on pad $pad"
+
+    # Pad-facing devices
+    # A device faces a pad by its gate, drain or source. Only a drain or
+    # source gives a junction, so a pad faced by gates alone adds nothing
+    # to the forward bias.
+    set facing [dict create]
+    set junctionPads [dict create]
+    set onPad {}
+    foreach pad $pads {
+        dict set facing $pad [dict create]
+        dict set junctionPads $pad 0
+    }
+    foreach device $devices {
+        lassign $device path model class type drain gate source body
+        foreach terminal {drain gate source body} node [list $drain $gate $source $body] {
+            if {![dict exists $padOf $node]} {
+                continue
+            }
+            set pad [dict get $padOf $node]
+            lappend onPad [list $path $model $class "$terminal on $pad"]
+            if {$terminal ne "body"} {
+                dict set facing $pad $path $class
+            }
+            if {$terminal in {drain source}} {
+                dict set junctionPads $pad 1
+            }
         }
-        note "pad $pad faces [plural [llength $paths] device]"
+    }
+    foreach entry $padKit {
+        lassign $entry path cell pad
+        lappend onPad [list $path $cell none "on $pad"]
+    }
+    dict for {pad faced} $facing {
+        if {[dict size $faced] == 0} {
+            fail "no MOS gate, drain or source is on pad $pad"
+        }
+        set counts {}
+        foreach class {core thick} {
+            set number [llength [lsearch -all -exact [dict values $faced] $class]]
+            if {$number > 0} {
+                lappend counts "$number $class"
+            }
+        }
+        lassign [lindex $counts end] number class
+        lset counts end [plural $number "$class device"]
+        note "pad $pad faces [join $counts { and }]"
+    }
+    foreach entry $padKit {
+        lassign $entry path cell pad
+        note "pad $pad touches $path, a $cell with no SOA class"
+    }
+
+    # Thick-oxide rule
+    if {$thickPads} {
+        set others {}
+        foreach entry $onPad {
+            lassign $entry path model class where
+            if {$class ne "thick"} {
+                lappend others "$path ($model) $where"
+            }
+        }
+        if {$others ne {}} {
+            fail "not a thick-oxide device, but on a pad: [join $others {, }]"
+        }
+        note "every device on a pad is a thick-oxide device"
+    }
+
+    # Forward bias pads
+    set withJunctions [dict keys [dict filter $junctionPads value 1]]
+    if {$withJunctions eq {}} {
+        note "no pad faces a MOS drain or source, so no junction forward bias is formed and soa_forward_mv is not printed"
+    } else {
+        dict for {pad hasJunction} $junctionPads {
+            if {!$hasJunction} {
+                note "pad $pad faces gates only, so soa_forward_mv comes from [join $withJunctions { and }]"
+            }
+        }
+    }
+    if {$netlistOnly} {
+        note "netlist only, no run judged"
+        return
     }
 
     # Runs
@@ -978,15 +1065,21 @@ proc soa::main {arguments} {
         note [format "violation %s %s peak %.2f V for %.2f ns in %s" {*}$user \
             $peak [expr {$duration * 1e9}] [file tail $file]]
     }
-    lassign $forward peak user file
-    set millivolts [format %.1f [expr {$peak * 1000}]]
-    if {$millivolts == 0} {
-        set millivolts 0.0
+    set figures [list "soa_violations = [dict size $violations]"]
+    if {$junctionGroups ne {}} {
+        if {$forward eq {}} {
+            fail "no junction forward bias was formed"
+        }
+        lassign $forward peak user file
+        set millivolts [format %.1f [expr {$peak * 1000}]]
+        if {$millivolts == 0} {
+            set millivolts 0.0
+        }
+        lassign $user path terminal net
+        note "largest junction forward bias of a pad-facing device at $path $terminal ($net) in [file tail $file]"
+        lappend figures "soa_forward_mv = $millivolts"
     }
-    lassign $user path terminal net
-    note "largest junction forward bias of a pad-facing device at $path $terminal ($net) in [file tail $file]"
-    puts "soa_violations = [dict size $violations]"
-    puts "soa_forward_mv = $millivolts"
+    puts [join $figures \n]
 }
 
 if {[catch {soa::main $argv} message options]} {

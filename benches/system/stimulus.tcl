@@ -1,6 +1,7 @@
-# Writes the TX sources of the system testbench as PWL sources. Edge times
-# are fixed, only the ramps follow the trise parameter, so one file serves
-# every rise time.
+# Writes the TX sources of the system testbench, and the arm and clear
+# inputs that stand in for the FSM, as PWL sources. Edge times are fixed,
+# only the TX ramps follow the trise parameter, so one file serves every
+# rise time.
 #   tclsh benches/system/stimulus.tcl eop|jk OUTPUT
 
 set bitTime [expr {1 / 12e6}]
@@ -41,6 +42,60 @@ proc jkSequence {} {
     }
     lappend sequence J 100e-9
     return $sequence
+}
+
+# FSM TIMING
+# arm and clear stand in for the FSM's start and end-latch clear until the
+# FSM exists. A two-bit EOP arms at the latest count, so the comparator has
+# the least time to become ready. A shorter SE0 arms after J is back, early
+# in the FSM's range.
+# Times run from the TX edges of the sequence, not from the pads. The
+# one-bit EOP therefore arms 1 ns after its J edge leaves the TX, while the
+# pads, 2.25 ns of line away, are still in SE0.
+set armTwoBit 104e-9    ;# SE0 start to arm rising, two-bit EOP
+set armOneBit 83e-9     ;# the same, one-bit EOP
+set holdTwoBit 35e-9    ;# start of the SE0-to-J edge to arm falling
+set holdOneBit 21e-9    ;# arm rising to arm falling, one-bit EOP
+set clearWidth 10e-9    ;# clear rises as arm falls
+set fsmRamp 0.5e-9
+
+# arm and clear rise and fall times, one list of each, in seconds
+proc fsmTimes {sequence} {
+    global armTwoBit armOneBit holdTwoBit holdOneBit clearWidth
+    set arm {}
+    set clear {}
+    set time 0.0
+    foreach {state duration} $sequence {
+        if {$state eq "SE0"} {
+            if {$duration > $armTwoBit} {
+                set rise [expr {$time + $armTwoBit}]
+                set fall [expr {$time + $duration + $holdTwoBit}]
+            } else {
+                set rise [expr {$time + $armOneBit}]
+                set fall [expr {$rise + $holdOneBit}]
+            }
+            lappend arm $rise $fall
+            lappend clear $fall [expr {$fall + $clearWidth}]
+        }
+        set time [expr {$time + $duration}]
+    }
+    return [list $arm $clear]
+}
+
+proc fsmPoints {edges stop {reset 0}} {
+    global fsmRamp clearWidth
+    set points {0 0}
+    if {$reset} {
+        set points [list 0 {{vddio}} [seconds $clearWidth] {{vddio}} \
+            [seconds [expr {$clearWidth + $fsmRamp}]] 0]
+    }
+    foreach {rise fall} $edges {
+        foreach at [list $rise $fall] from {0 {{vddio}}} to {{{vddio}} 0} {
+            lappend points [seconds $at] $from [seconds [expr {$at + $fsmRamp}]] $to
+        }
+    }
+    lappend points [seconds $stop] 0
+    return $points
 }
 
 # PWL WRITER
@@ -121,6 +176,18 @@ set channel [open $output w]
 puts $channel "* $kind stimulus, written by benches/system/stimulus.tcl"
 puts $channel [wrap "vtxp txp 0" [pwlPoints $sequence 0 $slow]]
 puts $channel [wrap "vtxn txn 0" [pwlPoints $sequence 1 $slow]]
+
+# The eop deck sweeps the pads at DC with the comparator armed, so arm
+# takes vddio as its DC value whenever the stimulus arms at all. The
+# transient still starts from the first PWL point, with arm low. clear is
+# high for the first clearWidth, as after the FSM's power-up reset, because
+# the end latch wakes in either state.
+lassign [fsmTimes $sequence] arm clear
+set armDc [expr {$arm eq {} ? 0 : "{vddio}"}]
+puts $channel ".subckt fsm_timing arm clear vss"
+puts $channel [wrap "varm arm vss dc $armDc" [fsmPoints $arm $stop]]
+puts $channel [wrap "vclear clear vss" [fsmPoints $clear $stop 1]]
+puts $channel ".ends"
 
 # EDGE TIMES FOR THE CONTROL SECTION
 set index 0

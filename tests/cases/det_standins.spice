@@ -2,7 +2,7 @@
 * V/ns, starting at 12 ns. ibias_det is given a DC path, because the deck's
 * bias source would otherwise leave it floating.
 
-.subckt guard padp padn clk en trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] cal ibias_det driven pgood slow vddio vdd vss
+.subckt guard padp padn clk en trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] cal ibias_det pgood arm clear slow vddio vdd vss
 rbias ibias_det vss 100k
 xdet vss det_standin
 .ends

@@ -16,6 +16,15 @@ soaWaveform complex {
     }
 }
 
+soaWaveform core_gate {
+    title {core gate on padn at 1 V} plot {Transient Analysis} flags real
+    variables {{time time} {v(padp) voltage} {v(padn) voltage} {v(d) voltage}}
+    points {
+        {0 0 1 1}
+        {1e-09 0 1 1}
+    }
+}
+
 soaWaveform core_n_vds_inside [soaPulse {core nfet Vds 1.97 V held 0.3 ns} {v(padp) v(gn) v(padn) v(gp) v(vp)} \
     {0 1 1.8 1.8 1.8} {1.97 1 1.8 1.8 1.8}]
 
@@ -101,6 +110,27 @@ soaWaveform garbled_points [dict replace [soaPulse {one point more than the head
 
 soaWaveform garbled_value [soaSet [soaPulse {a value that is not a number} {v(padp) v(gn) v(padn) v(gp) v(vp)} \
     {0 1 1.8 1.8 1.8} {1.99 1 1.8 1.8 1.8}] 3 1 nan]
+
+soaWaveform gate_inside [soaPulse {thick nfet gate on padp at 5.49 V held 0.2 ns} {v(padp) v(dn) v(padn) v(dp) v(vp)} \
+    {0 2.75 3.3 3.3 3.3} {5.49 2.75 3.3 3.3 3.3} \
+    {0 1e-09 1.01e-09 1.21e-09 1.22e-09 2e-09}]
+
+soaWaveform gate_over [soaPulse {thick nfet gate on padp at 5.51 V held 0.2 ns} {v(padp) v(dn) v(padn) v(dp) v(vp)} \
+    {0 2.75 3.3 3.3 3.3} {5.51 2.75 3.3 3.3 3.3} \
+    {0 1e-09 1.01e-09 1.21e-09 1.22e-09 2e-09}]
+
+soaWaveform gate_short [soaPulse {thick nfet gate on padp at 5.51 V held 0.19 ns} {v(padp) v(dn) v(padn) v(dp) v(vp)} \
+    {0 2.75 3.3 3.3 3.3} {5.51 2.75 3.3 3.3 3.3} \
+    {0 1e-09 1.01e-09 1.2e-09 1.21e-09 2e-09}]
+
+soaWaveform mixed {
+    title {padp 0.5 V and padn 0.8 V below ground} plot {Transient Analysis} flags real
+    variables {{time time} {v(padp) voltage} {v(padn) voltage} {v(g) voltage} {v(d) voltage}}
+    points {
+        {0 -0.5 -0.8 0 0}
+        {1e-09 -0.5 -0.8 0 0}
+    }
+}
 
 soaWaveform nested [soaPulse {inner node of the nested device pulled below ground} {v(padp) v(padn) v(vss) v(mid) v(xleg.mid) v(xdut.mid) v(xdut.xleg.mid)} \
     {0 0 0 0 0 0 0} {1.5 0 0 0 0 0 -0.6}]

@@ -18,7 +18,7 @@ The guard is built from a library of Magic primitives. Each generator in lib/ is
 
 The system testbench (benches/system/) reproduces the choke's kick at the pads with no guard. It holds the far-end TX, the traces, the connector, the choke and the RX of the plan, and a slot at the pads that takes either nothing or a stand-in of the pad-facing leg devices held off. doc/bench.md has its disabled figures at the three CI corners.
 
-The guard's top schematic (cells/guard.sch) holds the detector and window blocks so far, and signoff/guard.toml judges it against the locked guard specification on its schematic. doc/guard.md has its design and figures. signoff/pending lists every item still open.
+The guard's top schematic (cells/guard.sch) holds the detector, upper detector, window and comparator blocks so far, and signoff/guard.toml judges it against the locked guard specification on its schematic. doc/guard.md has its design and figures. signoff/pending lists every item still open.
 
 ## Use
 

@@ -54,7 +54,18 @@ The eop deck (benches/system/eop.control) prints, in V unless named otherwise:
 
 The deck stops with an error and prints no figure when a measure fails, the transient ends early, the stimulus does not hold its seven edges, or a disabled excess or undershoot on a judged pad and edge is under 50 mV. The jk deck (benches/system/jk.control) prints the extremes of both pads and floor_v, the lowest point of the higher pad. While floor_v stays above a detector's trip, traffic cannot look like SE0 to both detectors.
 
-On the stand-in, tools/soa.tcl runs after each deck as its post script. It prints soa_violations, the count of device terminal pairs held beyond the specification's SOA table for 0.2 ns or more, and soa_forward_mv, the largest forward bias of a drain or source junction on a pad net.
+On the stand-in, tools/soa.tcl runs after each deck as its post script. It flattens the run's deck (run.sp in the run folder), reads the soa*.raw files the deck writes and prints soa_violations, the count of device terminal pairs held beyond the specification's SOA table for 0.2 ns or more, and soa_forward_mv, the largest forward bias of a drain or source junction on a pad net.
+
+A device faces a pad when its gate, drain or source is on padp or padn, and the checker notes each pad's facing devices by class (core or thick). A pad that faces no device stops the run, so a wrong pad name cannot pass. A pad faced by gates alone is judged like any other, but it has no junction, so soa_forward_mv is taken from the pads that have one and a note names them. When no pad has a junction, as in the guard before its legs are added, soa_forward_mv is not printed and a note says why. No row holds that figure.
+
+| Option | Effect |
+| --- | --- |
+| -thick-pads | stops the run when a core device (nfet_01v8, pfet_01v8 or a sky130_fd_sc_hd transistor) or a kit device with no SOA class has a terminal on a pad |
+| -netlist-only | judges the netlist alone, reads no raw file and prints no figure |
+| -pads LIST | the pad nets, padp and padn by default |
+| -netlist FILE | the deck, run.sp in $SIGNOFF_DIR by default |
+
+-thick-pads is an option and not always on, because the checker's own tests hold the core limit with core devices on pad nets. Only g5v0d10v5 devices may sit on the pads, so the guard's benches must give -thick-pads. tests/pads.test checks the guard's schematic netlist (build/netlist/guard.spice) with -thick-pads and -netlist-only, and adds a core device on each pad to show that it is caught.
 
 ## Running
 

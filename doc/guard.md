@@ -1,6 +1,6 @@
 # Guard
 
-The guard's top schematic is cells/guard.sch. It holds the detector block (cells/det.sch) and the scenario-1 window (cells/window.sch) so far, and grows block by block through Release 2. Every port of the plan is on the top already. The pins of blocks that are not built yet are left open in the top cell, and the testbench drives the three inputs that later blocks will drive.
+The guard's top schematic is cells/guard.sch. It holds the detector block (cells/det.sch), the upper detectors (cells/upper.sch), the scenario-1 window (cells/window.sch) and the scenario-2 comparator (cells/cmp.sch) so far, and grows block by block through Release 2. Every port of the plan is on the top already. The pins of blocks that are not built yet are left open in the top cell, and the testbench drives the four inputs that later blocks will drive.
 
 | Port | Direction | Domain | Now |
 | --- | --- | --- | --- |
@@ -9,10 +9,11 @@ The guard's top schematic is cells/guard.sch. It holds the detector block (cells
 | clk, en, trim[5:0], cal | input | 1.8 V | open, wait for the FSM, the bias block and the RC replica |
 | slow | output | 1.8 V | open, waits for the RC replica |
 | ibias_det | input | 3.3 V | pull-up bias, a current drawn out of the detector's diode (5 uA in every testbench) until the bias block drives it |
-| driven | input | 3.3 V | a driven J or K seen now, held high by the testbench until the upper detectors drive it |
-| pgood | input | 3.3 V | power-good, low resets the window, held high by the testbench until the bias block drives it |
+| pgood | input | 3.3 V | power-good, low resets the window and the comparator's latches, held high by the testbench until the bias block drives it |
+| arm | input | 3.3 V | powers the comparator at full bias, driven by the testbench with the FSM's timing until the FSM and its level shifter drive it |
+| clear | input | 3.3 V | clears the comparator's end latch, driven by the testbench as the FSM would |
 
-The scenario-1 fire signal is the net fire1, labelled in the top cell. The level-down copies of the detector outputs for the FSM are the nets lowp and lown.
+The fire signals are the nets fire1 (scenario 1) and fire2 (scenario 2), labelled in the top cell. So are the level-down copies of the detector outputs for the FSM (lowp, lown), the upper detector outputs (high_p, high_n, driven), the comparator's own output and ready state (cmp_out, cmp_ready) and its end latch (end_latch).
 
 ## Detector block
 
@@ -39,11 +40,11 @@ The two ratioed cells are drawn by the ratioed inverter generator with its casco
 
 ## Window
 
-The window is built from static g5v0d10v5 gates on vddio (76 devices) and draws no static current. The fire path is one NOR3 of dp, dn and an enable, followed by two inverters that drive fire1. The enable is a NAND4 of the delayed OR, the memory of a driven J or K, the inverted hold-off and pgood, so it is settled before the edge and stays off the critical path.
+The window is built from static g5v0d10v5 gates on vddio (67 devices) and draws no static current. The fire path is one NOR3 of dp, dn and an enable, followed by two inverters that drive fire1. The enable is a NAND4 of the delayed OR, the memory of a driven J or K, the inverted hold-off and pgood, so it is settled before the edge and stays off the critical path.
 
 - The delayed OR comes from se0 = NOR2(dp, dn) through five inverters of L = 0.9. It sets the fire pulse to about 2 ns.
 - The memory of a driven J or K is set at once by driven and decays through a W = 0.42, L = 20 PMOS into a MOS capacitor. It holds about 32 ns at tt after driven falls. pgood low clears it at once.
-- The hold-off latch sets once SE0 has lasted past the pulse and clears when J has been seen for about 9.5 ns, or when pgood is low. The J filter keeps a short dp excursion inside an SE0 from clearing the latch, because such an excursion is a J to the detectors.
+- The hold-off latch sets once SE0 has lasted past the pulse and clears when the padp upper detector sees padp above its trip (the input release, high_p), or when pgood is low. A kick inside an SE0 can lift dp, but it never reaches the upper trip. Until issue 15 the release came from the detectors through a J filter of about 9.5 ns, which the upper detector replaced.
 - Both fire stacks of the NOR3 are split in two, with dp and dn swapped, so the J-ended and K-ended edges see the same delay.
 
 A chain of the window's gates was measured before the split of the budget was settled. The decks were standalone scratch decks of g5v0d10v5 gates at trial sizes (inverter N 1 / P 2, NOR3 N 1 / P 4, L = 0.5), each with a fan-out of two of itself, and are not kept in the repository.
@@ -55,6 +56,47 @@ A chain of the window's gates was measured before the split of the budget was se
 | NOR3, input next to vddio | 276 | 299 | 279 | 334 |
 
 The gates are only about 10% slower at ss_cold_low than at tt, so the window takes a small part of the 2 ns. In the same scratch decks the finished window took 255 ps from dp falling through vddio/2 to fire1 rising through vddio/2 at ss_cold_low, with 20 fF on fire1 and dp driven by a copy of the skewed inverter.
+
+## Upper detectors
+
+The upper block holds two Schmitt detectors on vddio, one on each pad, and a NAND2 of their sense nodes that gives driven (high_p OR high_n). The pads reach only gates, and neither detector draws current with its pad at 0 V or at 3.3 V.
+
+Each detector pulls its node sense down through two NMOS in series, both gated by the pad (mn_high over mn_low). Their middle node is held up by a follower NMOS from vddio whose gate is sense, so mn_high can pull sense down only once the pad has pulled the middle node a threshold below itself. The rising trip is set by the ratio of mn_low to the follower and lies near a fixed fraction of vddio. A PMOS gated by the pad pulls sense back up as the pad falls and sets the falling trip. A long PMOS keeper, gated by the output, holds sense high until the stack conducts well above leakage. An inverter gives high_p or high_n.
+
+| Device | Role | Type | W (um) | L (um) |
+| --- | --- | --- | --- | --- |
+| mn_low | lower pull-down, gate on the pad | nfet_g5v0d10v5 | 0.42 | 1 |
+| mn_high | upper pull-down, gate on the pad | nfet_g5v0d10v5 | 1 | 0.5 |
+| mn_follow | follower from vddio to the middle node, gate on sense | nfet_g5v0d10v5 | 0.65 | 0.5 |
+| mp_pad | pull-up of sense, gate on the pad | pfet_g5v0d10v5 | 1 | 0.5 |
+| mp_keep | keeper of sense, gate on the output | pfet_g5v0d10v5 | 0.42 | 4 |
+| mn_out / mp_out | output inverter | nfet / pfet_g5v0d10v5 | 0.42 / 0.84 | 0.5 |
+| mn_driven / mp_driven | NAND2 | nfet / pfet_g5v0d10v5 | 0.84 / 0.84 | 0.5 |
+
+The rising trip follows vddio, because the block has no reference. A plain CMOS Schmitt trigger moved its trip by about 0.9 V for each volt of vddio, and a version with a diode under the lower pull-down centred the CI corners but spread the PVT corners from 2.01 to 2.96 V. The NMOS ratio spread least over all corners in scratch DC sweeps, so it was kept. The hysteresis is wide (561 to 763 mV at the CI corners). That keeps the falling trip at 1.44 V or more, well above the detectors' trips, so driven falls long before a pad that decays through the receiver's 15 kohm reaches the detectors.
+
+## Comparator
+
+The comparator is a folded cascode with a PMOS input pair on the pads. The pair (cmp_pair) is drawn by the centroid pair generator with 8 units on padp and 4 on padn (W = 4, L = 0.5 each), so cmp_out rises when padp is about 100 mV above padn. Each side folds into an NMOS sink and cascode, and the PMOS load is a cascoded 1:1 mirror (cmp_load) drawn by the cascode mirror generator. Both cells pass DRC, LVS and extraction in signoff/guard.toml.
+
+The tail shares the detector's bias diode and is never switched. While arm is low, the sinks and cascodes and their bias branches are held off and cmp_out is pulled low, so the pair has no path to ground and the comparator draws nothing. arm high switches on the three bias branches (the sink gate vbn, the NMOS cascode gate vcn and the PMOS cascode gate vcp, each from a mirror of the same diode). The inverter that makes arm_b has L = 4, so the bias switches turn on over a few ns. With a sharp arm_b the transient of the system testbench stopped at the arm edge (timestep too small) in ngspice's hsa mode, which signoff uses.
+
+| Device | Role | Type | W (um) | L (um) |
+| --- | --- | --- | --- | --- |
+| cmp_pair | input pair, 8 units on padp, 4 on padn, 2 dummies | pfet_g5v0d10v5 | 4 each | 0.5 |
+| mp_tail | tail, 30 times the bias diode | pfet_g5v0d10v5 | 30 | 0.5 |
+| mn_sa, mn_sb | fold sinks | nfet_g5v0d10v5 | 18 | 0.5 |
+| mn_ca, mn_cb | fold cascodes | nfet_g5v0d10v5 | 4 | 0.5 |
+| cmp_load | cascoded mirror, 2 reference and 2 output units, 2 dummies | pfet_g5v0d10v5 | 2 (mirror), 1.5 (cascode) | 1, 0.5 |
+| mp_bn, mn_bn | vbn branch, 20 uA into a W = 2 diode | pfet / nfet_g5v0d10v5 | 4 / 2 | 0.5 |
+| mn_out_off | holds cmp_out low while disarmed | nfet_g5v0d10v5 | 1 | 0.5 |
+
+The fire path is an inverter skewed to switch low (N 3, P 0.42) after cmp_out and a NOR2 of its output and ready_b (N 0.84, P 6), which drives fire2. The rest of the comparator is gates of minimum size:
+
+- The ready gate sets a latch when the comparator has been armed for about 16 ns, cmp_out is low and both pads are in SE0 (NOR2 of dp and dn). The 16 ns come from arm_wait, which falls through a W = 0.42, L = 20 NMOS into a MOS capacitor, so ready waits for the bias to settle. A comparator that wakes with padp already above padn is never seen low and never fires. arm low or pgood low clears the latch.
+- The end latch is set by fire2 and cleared by clear or by pgood low.
+
+A square-law estimate gives the skew from the unit ratio. At the trip each side carries half the tail, so Vov = sqrt(I_tail / (beta n)) for n units, and the skew is the difference of the two overdrives. tests/cmp.test takes the tail current and beta of one padn unit (gm squared over twice its drain current) from an operating point at the trip at tt. It gave 91.5 mV by hand against 100.7 mV simulated (118.1 uA of tail, beta 0.302 mA/V2), within the 30% allowed.
 
 ## Figures
 
@@ -99,7 +141,7 @@ The plan's idle budget gives the detector pull-ups 8 uA. The detector takes abou
 
 ### Detector output slew
 
-tests/det.test computes the slope of the ratioed node np at tt as the pull-up current over the node capacitance. The current is the pull-up's drain current at an operating point with padp at 0 V and np held at 0.5 V (13.43 uA). The capacitance is summed from the terms that the device models report at that point (7.78 fF). At 0.5 V the cascode has only 28 mV of overdrive and is still on, so the input NMOS's drain follows np in the lower half of the swing and its terms are part of the sum. The hand figure is 1.727 V/ns against 1.622 V/ns simulated between 0.3 V and 0.7 V on a 4 ns padp edge, a ratio of 1.064 against the 30% allowed. Without the input drain the node would hold only 3.90 fF and the hand figure would be twice the simulated slope.
+tests/det.test computes the slope of the ratioed node np at tt as the pull-up current over the node capacitance. The current is the pull-up's drain current at an operating point with padp at 0 V and np held at 0.5 V (13.43 uA). The capacitance is summed from the terms that the device models report at that point (7.78 fF). At 0.5 V the cascode has only 28 mV of overdrive and is still on, so the input NMOS's drain follows np in the lower half of the swing and its terms are part of the sum. The hand figure is 1.727 V/ns against 1.729 V/ns simulated between 0.3 V and 0.7 V on a 4 ns padp edge, a ratio of 0.999 against the 30% allowed (tests/det.test at tt, issue 15). Before the comparator was added the simulated slope was 1.622 V/ns. The comparator's tail gate (W = 30) now sits on ibias_det, and we read the faster slope as the larger bias node taking less of the kick from np through the pull-up's gate-drain capacitance. That reading was not simulated on its own. Without the input drain the node would hold only 3.90 fF and the hand figure would be twice the simulated slope.
 
 ### Ratios-swapped fault
 
