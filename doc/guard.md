@@ -96,7 +96,7 @@ The fire path is an inverter skewed to switch low (N 3, P 0.42) after cmp_out an
 - The ready gate sets a latch when the comparator has been armed for about 16 ns, cmp_out is low and both pads are in SE0 (NOR2 of dp and dn). The 16 ns come from arm_wait, which falls through a W = 0.42, L = 20 NMOS into a MOS capacitor, so ready waits for the bias to settle. A comparator that wakes with padp already above padn is never seen low and never fires. arm low or pgood low clears the latch.
 - The end latch is set by fire2 and cleared by clear or by pgood low.
 
-A square-law estimate gives the skew from the unit ratio. At the trip each side carries half the tail, so Vov = sqrt(I_tail / (beta n)) for n units, and the skew is the difference of the two overdrives. tests/cmp.test takes the tail current and beta of one padn unit (gm squared over twice its drain current) from an operating point at the trip at tt. It gave 91.5 mV by hand against 100.7 mV simulated (118.1 uA of tail, beta 0.302 mA/V2), within the 30% allowed.
+A square-law estimate gives the skew from the unit ratio. At the trip each side carries half the tail, so Vov = sqrt(I_tail / (beta n)) for n units, and the skew is the difference of the two overdrives. tests/cmp.test takes the tail current and beta of one padn unit (gm squared over twice its drain current) from an operating point at the trip at tt. It gave 91.4 mV by hand against 96.8 mV simulated (118.1 uA of tail, beta 0.303 mA/V2), within the 30% allowed.
 
 ## Figures
 
@@ -127,9 +127,46 @@ eop.fire1_ns is the time from padp crossing Vt1 (J-ended EOP) or padn crossing V
 
 The budget of 2 ns at ss_cold_low with 4 ns edges is met for both EOP kinds, and every other case is under 1.7 ns. The slowest case is tt with 4 ns edges, not ss_cold_low, because the choke's kick lifts the other pad at the edge. In a run of the eop deck at tt with a behavioural stand-in of the guard (tests/guard.test), padn rose to about 1.0 V at the J-to-SE0 edge, above Vt2 at tt, so the OR falls only when that pad comes back down. We read the faster ss_cold_low case as its higher trips hiding most of that kick. That reading was not simulated on its own. Every fire comes at least 7.4 ns before the undershoot peak, which leaves the legs their 2 ns to half current.
 
+### Scenario-2 fire time and comparator
+
+eop.fire2_ns is the time from padp - padn crossing the comparator's skew, taken from a DC sweep in the same deck, to fire2 rising through half of vddio at the SE0-to-J edge of each two-bit EOP. lead2_ns is the time by which fire2 comes before the padn minimum of that edge. arm rises 104 ns after each SE0 began and the one-bit EOP is armed 83 ns after its SE0 began, through 1 kohm from the testbench. The figures come from `signoff sim signoff/guard.toml eop --corner CORNER --at trise=RISE` at commit e563aac with the testbench's 1 kohm added.
+
+| Corner | Edge (ns) | skew in the eop deck (mV) | fire2_ns, J-ended / K-ended | lead2_ns | dribble_s2_fires | soa_violations |
+| --- | --- | --- | --- | --- | --- | --- |
+| ss_cold_low | 4 | 84.9 | 0.833 / 0.833 | 3.09 | 0 | 0 |
+| tt | 4 | 95.9 | 0.826 / 0.826 | 3.07 | 0 | 0 |
+| ff_hot_high | 4 | 116.7 | 0.803 / 0.802 | 3.02 | 0 | 0 |
+| tt | 20 | 95.9 | 1.143 / 1.143 | 4.87 | 0 | 0 |
+
+The budget of 1 ns at ss_cold_low with 4 ns edges is met. With 20 ns edges the differential crosses the skew more slowly, so the same comparator takes longer, and fire2 still leads the padn minimum by almost 5 ns.
+
+The comparator testbench (benches/cmp) sweeps the pads about a common mode of 0 V and 0.3 V with arm high, times the ready gate from arm in SE0, and reads the guard's supply current with the pads at 0 V. The figures below come from `signoff run signoff/guard.toml` at commit e563aac.
+
+| Figure | tt | ss_cold_low | ff_hot_high |
+| --- | --- | --- | --- |
+| cmp.skew_mv at 0 V / 0.3 V | 96.8 / 92.5 | 85.3 / 83.0 | 121.1 / 109.4 |
+| cmp.ready_ns | 9.2 | 9.3 | 10.1 |
+| guard current, disarmed (uA) | 7.82 | 7.41 | 8.30 |
+| guard current, armed (uA) | 244.7 | 227.2 | 277.3 |
+
+In 40 mismatch samples at tt the skew runs from 73.2 to 128.2 mV, so comparator_skew (30 to 200 mV) is met on the schematic, and the stretch row comparator_skew_target (50 to 150 mV) is met at the CI corners. The comparator draws nothing while disarmed, so it takes nothing of the idle budget. Armed, it draws about 230 to 270 uA for about 100 ns in each EOP.
+
+### Upper detectors
+
+From the same run (upper bench, slow ramps up and down):
+
+| Figure | tt | ss_cold_low | ff_hot_high |
+| --- | --- | --- | --- |
+| upper.rise_v, padp / padn | 2.490 / 2.490 | 2.314 / 2.314 | 2.720 / 2.721 |
+| falling trip, padp / padn (V) | 1.830 / 1.830 | 1.552 / 1.552 | 2.160 / 2.160 |
+| upper.hyst_mv, padp / padn | 660 / 659 | 762 / 763 | 560 / 562 |
+| block current, pads at 0 V / J / K (nA) | 0.04 / 0.05 / 0.05 | 0.04 / 0.03 / 0.03 | 0.42 / 14.7 / 14.6 |
+
+upper_trip and upper_hysteresis are met on the schematic at the CI corners. Scratch runs of the upper bench at the 42 corners of the PVT specification put the rising trip at 2.1875 V at sf_hot_low and sf_hot_split_down, 12.5 mV under the limit, because the trip follows vddio. That is listed under plan:config:guard_pvt, and a trip reference from the bias block is the planned fix.
+
 ### J/K traffic
 
-jk.windows is 0 at the three CI corners with 4 ns edges and driven held high, so jk_quiet is met on the schematic. The higher pad never falls below 1.63 V (floor_v, 1.632 to 1.640 V over the corners), well above both trips. At 20 ps the same runs gave the same counts and a floor lower by 16 mV at most.
+jk.windows is 0 at the three CI corners with 4 ns edges, so jk_quiet is met on the schematic. Since issue 15 it counts the rising edges of fire1 and fire2, with driven from the upper detectors and arm held low as the FSM would hold it in traffic, and the SOA checker counts 0 on every jk run. The higher pad never falls below 1.63 V (floor_v, 1.632 to 1.640 V over the corners), well above both trips. At 20 ps the same runs gave the same counts and a floor lower by 16 mV at most.
 
 The window's own cases are in tests/window.test, on the whole guard at tt with ideal pad sources and 4 ns edges. The window fires once on a J-to-SE0 and once on a K-to-SE0 edge, and not on SE0-to-J, J-to-K or K-to-J. It does not fire when padp decays from 3.3 V with a 150 ns time constant and driven falls as padp passes 2.5 V. A short K glitch inside the SE0 after a fire does not fire again, and pgood low blocks a fire.
 
