@@ -1,8 +1,10 @@
 # CI time
 
-CI runs `bash .ci/run` from a fresh clone. It builds the eighteen library layouts, the guard's two drawn detector cells and every netlist, netlists the library testbenches, the trip testbench and the system testbench with its guard decks, runs the tcltest suite, and then `signoff run signoff/primitives.toml` and `signoff run signoff/guard.toml`. The guard's run ends SIGNOFF OPEN, because every row it cannot judge yet is on signoff/pending.
+CI runs `bash .ci/run` from a fresh clone. It builds the eighteen library layouts, the guard's four drawn cells (two detectors, the comparator's pair and load) and every netlist, netlists the library testbenches, the trip, cmp and upper testbenches and the system testbench with its guard decks, runs the tcltest suite, and then `signoff run signoff/primitives.toml` and `signoff run signoff/guard.toml`. The guard's run ends SIGNOFF OPEN, because every row it cannot judge yet is on signoff/pending.
 
-Both runs below were made at commit 7a8470f on this machine (8 cores, AMD EPYC), from a fresh clone with an empty HOME. The two-CPU run was started as `taskset -c 0,1 bash .ci/run`, so every process it started was held to two cores. Both ended with "240 passed, 0 failed".
+At commit cb7e9ad, with the upper detectors and the comparator in the guard and the cmp and upper testbenches added, one run on this machine (8 cores, from a fresh clone with an empty HOME, `bash .ci/run`) took 799.5 s of wall time and 2937.6 s of CPU and ended with "373 passed, 0 failed". In it the guard's spec check took 294 s and its faults check 70 s. The 40 comparator samples run the whole guard on ideal sources at DC and one short transient each. The two-CPU run was not repeated at this commit, and this run was not checked for other load on the machine.
+
+The runs below were made at commit 7a8470f on this machine (8 cores, AMD EPYC), from a fresh clone with an empty HOME. The two-CPU run was started as `taskset -c 0,1 bash .ci/run`, so every process it started was held to two cores. Both ended with "240 passed, 0 failed".
 
 | Run | Wall time | CPU time (user + sys) |
 | --- | --- | --- |
