@@ -48,7 +48,7 @@ The twelve findings of "Design review of the Letkick plan" were all fixed in the
      - At ss_cold_low with 4 ns edges the padn minimum falls inside the padp edge. Comparator slew, the level-down, the FSM gates and the shift back to 3.3 V took about 5 ns, so the ramp began after the minimum. Even an ideal source started at the edge reached only a 36% cut.
      - high
      - start is shifted into the 3.3 V domain while SE0 lasts, and the comparator gets its full bias only while armed. Its output fires the padp sink and padn source legs directly in the 3.3 V domain, within 2 ns of the skew crossing at ss_cold_low.
-     - In part. fire2 rises 0.83 ns after padp - padn crosses the skew at ss_cold_low with 4 ns edges and at most 0.83 ns at the CI corners (eop.fire2_ns, doc/guard.md), about 3 ns before the scenario-2 padn minimum. The path to the leg current waits for undershoot_cut at ss_cold_low and the stretch row scenario2_latency, Release 2 (plan:stretch:scenario2_latency).
+     - In part. fire2 rises 0.83 ns after padp - padn crosses the skew at ss_cold_low with 4 ns edges, at most 0.83 ns at the CI corners with 4 ns edges and at most 1.18 ns with 20 ns edges, at least 3 ns before the scenario-2 padn minimum (eop.fire2_ns, doc/guard.md, CI run at commit 5f0af15). The path to the leg current waits for undershoot_cut at ss_cold_low and the stretch row scenario2_latency, Release 2 (plan:stretch:scenario2_latency).
    * - 7
      - With 4 ns edges the comparator's end pulse lasts about 8 ns, well under the 20.8 ns clock period, so a Mealy output saw it on only about 38% of EOPs. The comparator then stayed armed into the next packet and fired on its first K-to-J edge.
      - high

@@ -73,7 +73,7 @@ Each detector pulls its node sense down through two NMOS in series, both gated b
 | mn_out / mp_out | output inverter | nfet / pfet_g5v0d10v5 | 0.42 / 0.84 | 0.5 |
 | mn_driven / mp_driven | NAND2 | nfet / pfet_g5v0d10v5 | 0.84 / 0.84 | 0.5 |
 
-The rising trip follows vddio, because the block has no reference. A plain CMOS Schmitt trigger moved its trip by about 0.9 V for each volt of vddio, and a version with a diode under the lower pull-down centred the CI corners but spread the PVT corners from 2.01 to 2.96 V. The NMOS ratio spread least over all corners in scratch DC sweeps, so it was kept. The hysteresis is wide (561 to 763 mV at the CI corners). That keeps the falling trip at 1.44 V or more, well above the detectors' trips, so driven falls long before a pad that decays through the receiver's 15 kohm reaches the detectors.
+The rising trip follows vddio, because the block has no reference. In scratch DC sweeps of the block alone, which are not kept in the repository, a plain CMOS Schmitt trigger moved its trip by about 0.9 V for each volt of vddio, and a version with a diode under the lower pull-down centred the CI corners but spread the PVT corners from 2.01 to 2.96 V. The NMOS ratio spread least over all corners in those sweeps, so it was kept. The hysteresis is wide (560 to 763 mV at the CI corners, in the CI run below). That keeps the falling trip at 1.44 V or more, well above the detectors' trips, so driven falls long before a pad that decays through the receiver's 15 kohm reaches the detectors.
 
 ## Comparator
 
@@ -96,7 +96,7 @@ The fire path is an inverter skewed to switch low (N 3, P 0.42) after cmp_out an
 - The ready gate sets a latch when the comparator has been armed for about 16 ns, cmp_out is low and both pads are in SE0 (NOR2 of dp and dn). The 16 ns come from arm_wait, which falls through a W = 0.42, L = 20 NMOS into a MOS capacitor, so ready waits for the bias to settle. A comparator that wakes with padp already above padn is never seen low and never fires. arm low or pgood low clears the latch.
 - The end latch is set by fire2 and cleared by clear or by pgood low.
 
-A square-law estimate gives the skew from the unit ratio. At the trip each side carries half the tail, so Vov = sqrt(I_tail / (beta n)) for n units, and the skew is the difference of the two overdrives. tests/cmp.test takes the tail current and beta of one padn unit (gm squared over twice its drain current) from an operating point at the trip at tt. It gave 91.4 mV by hand against 96.8 mV simulated (118.1 uA of tail, beta 0.303 mA/V2), within the 30% allowed.
+A square-law estimate gives the skew from the unit ratio. At the trip each side carries half the tail, so Vov = sqrt(I_tail / (beta n)) for n units, and the skew is the difference of the two overdrives. tests/cmp.test takes the tail current and beta of one padn unit (gm squared over twice its drain current) from an operating point at the trip at tt. In the CI run at commit 5f0af15 it gave 91.4 mV by hand against 96.8 mV simulated (118.1 uA of tail, beta 0.303 mA/V2), within the 30% allowed.
 
 ## Figures
 
@@ -129,18 +129,20 @@ The budget of 2 ns at ss_cold_low with 4 ns edges is met for both EOP kinds, and
 
 ### Scenario-2 fire time and comparator
 
-eop.fire2_ns is the time from padp - padn crossing the comparator's skew, taken from a DC sweep in the same deck, to fire2 rising through half of vddio at the SE0-to-J edge of each two-bit EOP. lead2_ns is the time by which fire2 comes before the padn minimum of that edge. arm rises 104 ns after each SE0 began and the one-bit EOP is armed 83 ns after its SE0 began, through 1 kohm from the testbench. The figures come from `signoff sim signoff/guard.toml eop --corner CORNER --at trise=RISE` at commit e563aac with the testbench's 1 kohm added.
+eop.fire2_ns is the time from padp - padn crossing the comparator's skew, taken from a DC sweep in the same deck, to fire2 rising through half of vddio at the SE0-to-J edge of each two-bit EOP. lead2_ns is the time by which fire2 comes before the padn minimum of that edge. arm rises 104 ns after each SE0 began and the one-bit EOP is armed 83 ns after its SE0 began, through 1 kohm from the testbench. The figures come from `signoff run signoff/guard.toml`, run by `.ci/run` in a clean clone at commit 5f0af15.
 
-| Corner | Edge (ns) | skew in the eop deck (mV) | fire2_ns, J-ended / K-ended | lead2_ns | dribble_s2_fires | soa_violations |
+| Corner | Edge (ns) | skew in the eop deck (mV) | fire2_ns, J-ended / K-ended | lead2_ns, J-ended / K-ended | dribble_s2_fires | soa_violations |
 | --- | --- | --- | --- | --- | --- | --- |
-| ss_cold_low | 4 | 84.9 | 0.833 / 0.833 | 3.09 | 0 | 0 |
-| tt | 4 | 95.9 | 0.826 / 0.826 | 3.07 | 0 | 0 |
-| ff_hot_high | 4 | 116.7 | 0.803 / 0.802 | 3.02 | 0 | 0 |
-| tt | 20 | 95.9 | 1.143 / 1.143 | 4.87 | 0 | 0 |
+| ss_cold_low | 4 | 84.9 | 0.833 / 0.833 | 3.09 / 3.09 | 0 | 0 |
+| ss_cold_low | 20 | 84.9 | 1.180 / 1.180 | 4.89 / 4.83 | 0 | 0 |
+| tt | 4 | 95.9 | 0.826 / 0.826 | 3.07 / 3.07 | 0 | 0 |
+| tt | 20 | 95.9 | 1.143 / 1.143 | 4.89 / 4.87 | 0 | 0 |
+| ff_hot_high | 4 | 116.7 | 0.803 / 0.802 | 3.02 / 3.02 | 0 | 0 |
+| ff_hot_high | 20 | 116.7 | 1.019 / 1.019 | 4.89 / 4.89 | 0 | 0 |
 
 The budget of 1 ns at ss_cold_low with 4 ns edges is met. With 20 ns edges the differential crosses the skew more slowly, so the same comparator takes longer, and fire2 still leads the padn minimum by almost 5 ns.
 
-The comparator testbench (benches/cmp) sweeps the pads about a common mode of 0 V and 0.3 V with arm high, times the ready gate from arm in SE0, and reads the guard's supply current with the pads at 0 V. The figures below come from `signoff run signoff/guard.toml` at commit e563aac.
+The comparator testbench (benches/cmp) sweeps the pads about a common mode of 0 V and 0.3 V with arm high, times the ready gate from arm in SE0, and reads the guard's supply current with the pads at 0 V. The figures below come from the same CI run at commit 5f0af15.
 
 | Figure | tt | ss_cold_low | ff_hot_high |
 | --- | --- | --- | --- |
@@ -162,7 +164,7 @@ From the same run (upper bench, slow ramps up and down):
 | upper.hyst_mv, padp / padn | 660 / 659 | 762 / 763 | 560 / 562 |
 | block current, pads at 0 V / J / K (nA) | 0.04 / 0.05 / 0.05 | 0.04 / 0.03 / 0.03 | 0.42 / 14.7 / 14.6 |
 
-upper_trip and upper_hysteresis are met on the schematic at the CI corners. Scratch runs of the upper bench at the 42 corners of the PVT specification put the rising trip at 2.1875 V at sf_hot_low and sf_hot_split_down, 12.5 mV under the limit, because the trip follows vddio. That is listed under plan:config:guard_pvt, and a trip reference from the bias block is the planned fix.
+upper_trip and upper_hysteresis are met on the schematic at the CI corners. Scratch runs of `signoff sim` with the upper bench at the 42 corners of the PVT specification put the rising trip at 2.1875 V at sf_hot_low and sf_hot_split_down, 12.5 mV under the limit, because the trip follows vddio. That is listed under plan:config:guard_pvt, and a trip reference from the bias block is the planned fix.
 
 ### J/K traffic
 
@@ -178,7 +180,7 @@ The plan's idle budget gives the detector pull-ups 8 uA. The detector takes abou
 
 ### Detector output slew
 
-tests/det.test computes the slope of the ratioed node np at tt as the pull-up current over the node capacitance. The current is the pull-up's drain current at an operating point with padp at 0 V and np held at 0.5 V (13.43 uA). The capacitance is summed from the terms that the device models report at that point (7.78 fF). At 0.5 V the cascode has only 28 mV of overdrive and is still on, so the input NMOS's drain follows np in the lower half of the swing and its terms are part of the sum. The hand figure is 1.727 V/ns against 1.729 V/ns simulated between 0.3 V and 0.7 V on a 4 ns padp edge, a ratio of 0.999 against the 30% allowed (tests/det.test at tt, issue 15). Before the comparator was added the simulated slope was 1.622 V/ns. The comparator's tail gate (W = 30) now sits on ibias_det, and we read the faster slope as the larger bias node taking less of the kick from np through the pull-up's gate-drain capacitance. That reading was not simulated on its own. Without the input drain the node would hold only 3.90 fF and the hand figure would be twice the simulated slope.
+tests/det.test computes the slope of the ratioed node np at tt as the pull-up current over the node capacitance. The current is the pull-up's drain current at an operating point with padp at 0 V and np held at 0.5 V (13.43 uA). The capacitance is summed from the terms that the device models report at that point (7.78 fF). At 0.5 V the cascode has only 28 mV of overdrive and is still on, so the input NMOS's drain follows np in the lower half of the swing and its terms are part of the sum. The hand figure is 1.727 V/ns against 1.729 V/ns simulated between 0.3 V and 0.7 V on a 4 ns padp edge, a ratio of 0.999 against the 30% allowed (tests/det.test at tt, in the CI run at commit 5f0af15). Before the comparator was added the simulated slope was 1.622 V/ns. The comparator's tail gate (W = 30) now sits on ibias_det, and we read the faster slope as the larger bias node taking less of the kick from np through the pull-up's gate-drain capacitance. That reading was not simulated on its own. Without the input drain the node would hold only 3.90 fF and the hand figure would be twice the simulated slope.
 
 ### Ratios-swapped fault
 
