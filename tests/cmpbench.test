@@ -10,11 +10,12 @@ set cmpDefaults {
     vdd 1.8 vddio 3.3
     skew_0 0.10123 skew_300 0.13777 cmp_width 2m cmp_floor 0
     ready_delay 25n ready_gate 1 ready_floor 0 fire2_floor 0
-    r_io 660k r_core 120k r_cmp_io 110k r_cmp_core 180k
+    r_io 660k r_core 120k r_cmp_io 110k
 }
 
-# Every subcircuit of the bench netlist is dropped, whatever blocks the
-# guard holds, and the stand-in takes the guard's place. Project files are
+# Every subcircuit of the bench netlist is dropped, whatever cells the
+# blocks hold, and the stand-in takes the place of the detector block and
+# the comparator. Project files are
 # written into the deck, as signoff writes them, because in hsa mode a blank
 # followed by $ starts a comment in an included file.
 proc cmpDeck {{changes {}} {dropPattern {}} {standin {}}} {
@@ -48,20 +49,14 @@ proc cmpShared {name deckCommand} {
     return $cmpShared($name)
 }
 
-# A copy of the stand-in with one of its nets renamed, so the bench's probe
-# of that net finds nothing
+# The deck with one of the comparator's output nets renamed on its
+# instance line, so the bench's probe of that net finds nothing
 proc cmpRenamed {net} {
-    global cmpBuild cmpStandin
-    set text [readText $cmpStandin]
-    set count [regsub -all "\\m$net\\M" $text ${net}_gone text]
-    if {$count == 0} {
-        error "no net $net in the stand-in"
+    set count [regsub -line "^(xcmp .*)\\m$net\\M" [cmpDeck] "\\1${net}_gone" deck]
+    if {$count != 1} {
+        error "no net $net on the comparator's instance line"
     }
-    set path [file join $cmpBuild standin_no_$net.spice]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
+    return $deck
 }
 
 # SKEW
@@ -166,21 +161,19 @@ test cmpbench-fire2-over {fire2 just over half of vddio stops the run} -body {
 # SUPPLY CURRENT
 # Disarmed, the supplies carry the bench's 5 uA bias through rbias, 5 uA in
 # rio (660 kohm at 3.3 V) and 15 uA in rcore (120 kohm at 1.8 V), 25 uA in
-# all. Armed, 30 uA in r_cmp_io (110 kohm) and 10 uA in r_cmp_core
-# (180 kohm) are added.
+# all. Armed, 30 uA in r_cmp_io (110 kohm) is added.
 test cmpbench-current-known {i_disarmed_ua, i_armed_ua and i_cmp_ua against the stand-in's resistors} -body {
     lassign [cmpShared known {cmpDeck}] code figures log
     list $code [near [figureValue $figures i_disarmed_ua] 25 0.01] \
-        [near [figureValue $figures i_armed_ua] 65 0.01] [near [figureValue $figures i_cmp_ua] 40 0.01]
+        [near [figureValue $figures i_armed_ua] 55 0.01] [near [figureValue $figures i_cmp_ua] 30 0.01]
 } -result {0 1 1 1}
 
 # 10 uA in rio (330 kohm), 10 uA in rcore (180 kohm) and the bias make
-# 25 uA disarmed. Armed, 50 uA in r_cmp_io (66 kohm) and 20 uA in
-# r_cmp_core (90 kohm) are added, so the core's share is now the smaller.
+# 25 uA disarmed. Armed, 50 uA in r_cmp_io (66 kohm) is added.
 test cmpbench-current-other {currents with the loads moved between the supplies} -body {
-    lassign [cmpRun current_other [cmpDeck {r_io 330k r_core 180k r_cmp_io 66k r_cmp_core 90k}]] code figures log
+    lassign [cmpRun current_other [cmpDeck {r_io 330k r_core 180k r_cmp_io 66k}]] code figures log
     list $code [near [figureValue $figures i_disarmed_ua] 25 0.01] \
-        [near [figureValue $figures i_armed_ua] 95 0.01] [near [figureValue $figures i_cmp_ua] 70 0.01]
+        [near [figureValue $figures i_armed_ua] 75 0.01] [near [figureValue $figures i_cmp_ua] 50 0.01]
 } -result {0 1 1 1}
 
 # COMMON MODE
@@ -222,10 +215,10 @@ test cmpbench-no-vvdd {a bench without the vdd source stops the run} -body {
     stoppedRun [cmpRun no_vvdd [cmpDeck {} {^vvdd }]] {no supply current with arm high}
 } -result {1 0 1}
 
-test cmpbench-no-net {a guard without cmp_out, cmp_ready or fire2 stops the run} -body {
+test cmpbench-no-net {a bench without cmp_out, cmp_ready or fire2 stops the run} -body {
     set result {}
     foreach net {cmp_out cmp_ready fire2} {
-        lappend result {*}[stoppedRun [cmpRun no_$net [cmpDeck {} {} [cmpRenamed $net]]] \
+        lappend result {*}[stoppedRun [cmpRun no_$net [cmpRenamed $net]] \
             {holds no cmp_out, cmp_ready or fire2}]
     }
     return $result

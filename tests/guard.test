@@ -19,7 +19,8 @@ set guardDefaults {
     end_set_time 0.1n end_clear_time 0.1n
     r_io 330k r_core 180k r_pad 1e12 c_padp 1f
 }
-set tripDefaults [dict merge $guardDefaults {vdd 1.8 vddio 3.3 trip_p 0.9 trip_n 0.8 r_pad 110k}]
+set tripStandin [file join $root tests cases trip_standin.spice]
+set tripDefaults {vdd 1.8 vddio 3.3 trip_p 0.9 trip_n 0.8 cross_p 0 r_io 330k r_core 180k r_pad 110k}
 
 # Every include of a project file is written into the deck, as signoff
 # writes it, because in hsa mode a blank followed by $ starts a comment in
@@ -44,9 +45,10 @@ proc guardInline {lines {swaps {}}} {
     return $inlined
 }
 
+# The trip bench holds the detector block alone.
 proc tripDeck {{changes {}} {dropPattern {}}} {
-    global root guardStandins guardCells tripDefaults
-    set deck [standinBench [file join $root build bench trip_tb.spice] $guardStandins $guardCells \
+    global root tripStandin tripDefaults
+    set deck [standinBench [file join $root build bench trip_tb.spice] $tripStandin {(det|ratioed_det_[pn])\M} \
         [dict merge $tripDefaults $changes] $dropPattern]
     join [guardInline [split $deck \n]] \n
 }

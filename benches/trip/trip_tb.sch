@@ -4,22 +4,19 @@ K {}
 V {}
 S {}
 E {}
-C {guard.sym} 0 0 0 0 {name=xguard}
-C {lab_pin.sym} -90 -90 0 0 {name=l1 lab=padp}
-C {lab_pin.sym} -90 -70 0 0 {name=l2 lab=padn}
-C {lab_pin.sym} -90 -50 0 0 {name=l3 lab=0}
-C {lab_pin.sym} -90 -30 0 0 {name=l4 lab=vdd}
-C {lab_pin.sym} -90 -10 0 0 {name=l5 lab=0,0,0,0,0,0}
-C {lab_pin.sym} -90 10 0 0 {name=l6 lab=0}
-C {lab_pin.sym} -90 30 0 0 {name=l7 lab=ibias_det}
-C {lab_pin.sym} -90 50 0 0 {name=l8 lab=vddio}
-C {lab_pin.sym} -90 70 0 0 {name=l9 lab=0}
-C {lab_pin.sym} -90 90 0 0 {name=l10 lab=0}
-C {lab_pin.sym} 90 -90 0 1 {name=l11 lab=slow}
-C {lab_pin.sym} 90 -70 0 1 {name=l12 lab=vddio}
-C {lab_pin.sym} 90 -50 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 90 -30 0 1 {name=l14 lab=0}
-C {noconn.sym} 90 -90 0 0 {name=n1}
+C {det.sym} 0 0 0 0 {name=xdet}
+C {lab_pin.sym} -80 -60 0 0 {name=l1 lab=padp}
+C {lab_pin.sym} -80 -40 0 0 {name=l2 lab=padn}
+C {lab_pin.sym} -80 -20 0 0 {name=l3 lab=ibias_det}
+C {lab_pin.sym} 80 -60 0 1 {name=l4 lab=dp}
+C {lab_pin.sym} 80 -40 0 1 {name=l5 lab=dn}
+C {lab_pin.sym} 80 -20 0 1 {name=l6 lab=lowp}
+C {lab_pin.sym} 80 0 0 1 {name=l7 lab=lown}
+C {lab_pin.sym} 80 20 0 1 {name=l8 lab=vddio}
+C {lab_pin.sym} 80 40 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 80 60 0 1 {name=l10 lab=0}
+C {noconn.sym} 80 -20 0 0 {name=n1}
+C {noconn.sym} 80 0 0 0 {name=n2}
 C {vsource.sym} -600 0 0 0 {name=vvddio value="\{vddio\}" savecurrent=false}
 C {lab_pin.sym} -600 -30 0 0 {name=l15 lab=vddio}
 C {gnd.sym} -600 30 0 0 {name=l16 lab=0}
