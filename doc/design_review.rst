@@ -68,7 +68,7 @@ The twelve findings of "Design review of the Letkick plan" were all fixed in the
      - On the first estimates the jk runs alone took 96 to 180 CPU minutes and the whole CI run 264 to 504, so CI could not finish in 60 minutes on two cores, and one jk deck could reach signoff's 30-minute limit per run.
      - high
      - CI is budgeted at about 100 CPU minutes. jk runs with en high at 4 ns only and may stop at its first fire, the 20 ns traffic moves to the PVT run as jk_quiet_slow, one eop transient carries both EOPs, and every testbench sets its own minutes. The PVT run is stated at 30 to 60 CPU hours.
-     - Not yet. Measured times per check on 8 cores and on 2, entered as each guard testbench and fault lands in Release 2 and 3 (plan:doc:ci).
+     - In part. At commit 69f88f8 CI took 18.1 minutes of wall time and 33.8 CPU minutes held to two CPUs, with the trip and cmp testbenches on their own blocks and the test suites in parallel (doc/ci.md, with the time of each testbench and fault). doc/ci.md also estimates what the coming blocks add: the whole-guard eop deck with the legs, the FSM at transistor level and the two schematic faults would not fit in 60 minutes on two cores without the plan's levers (plan:doc:ci).
    * - 11
      - With vddio up before vdd the cross-coupled level shifters wake in an unknown state and a source leg can come up on. Dropping en during a fire stopped the bias and cut a 10 mA leg in about 1 ns, which kicked padn by about 1.3 V.
      - medium

@@ -1,41 +1,89 @@
 # CI time
 
-CI runs `bash .ci/run` from a fresh clone. It builds the eighteen library layouts, the guard's four drawn cells (two detectors, the comparator's pair and load) and every netlist, netlists the library testbenches, the trip, cmp and upper testbenches and the system testbench with its guard decks, runs the tcltest suite, and then `signoff run signoff/primitives.toml` and `signoff run signoff/guard.toml`. The guard's run ends SIGNOFF OPEN, because every row it cannot judge yet is on signoff/pending.
+CI runs `bash .ci/run` from a fresh clone. It builds the eighteen library layouts, the guard's four drawn cells and every netlist and testbench, runs the tcltest suites, and then `signoff run signoff/primitives.toml` and `signoff run signoff/guard.toml`. The guard's run ends SIGNOFF OPEN, because every row it cannot judge yet is on signoff/pending.
 
-At commit cb7e9ad, with the upper detectors and the comparator in the guard and the cmp and upper testbenches added, one run on this machine (8 cores, from a fresh clone with an empty HOME, `bash .ci/run`) took 799.5 s of wall time and 2937.6 s of CPU and ended with "373 passed, 0 failed". In it the guard's spec check took 294 s and its faults check 70 s. The 40 comparator samples run the whole guard on ideal sources at DC and one short transient each. The two-CPU run was not repeated at this commit, and this run was not checked for other load on the machine.
+CI must end within 60 minutes on a 2-core machine, and we keep `.ci/run` under 45 minutes held to two CPUs.
 
-The runs below were made at commit 7a8470f on this machine (8 cores, AMD EPYC), from a fresh clone with an empty HOME. The two-CPU run was started as `taskset -c 0,1 bash .ci/run`, so every process it started was held to two cores. Both ended with "240 passed, 0 failed".
+## Runs at commit 69f88f8
+
+Both runs were made on this machine (8 cores, AMD EPYC, one thread a core) from a fresh clone with an empty HOME. The two-CPU run was started as `taskset -c 0,1 bash .ci/run`, so every process it started was held to two cores. Both ended with rc 0 and "383 passed, 0 failed" (373 test cases and 10 signoff PASS lines). While the two-CPU run was in its tests and its guard spec check, two scratch ngspice runs (the digital load study below) were held to cores 6 and 7.
 
 | Run | Wall time | CPU time (user + sys) |
 | --- | --- | --- |
-| 8 cores | 268.1 s | 1204.4 s |
-| 2 CPUs | 635.0 s | 1129.3 s |
+| 8 cores | 492.2 s | 1877.4 s |
+| 2 CPUs | 1087.4 s (18.1 min) | 2025.9 s (33.8 min) |
+| 8 cores, commit e825826, before this change | 847.4 s | 3117.5 s |
 
-Time of each signoff check within CI, as signoff printed it:
+The run at e825826 was made the same way in a clone outside the project's folder, so its lock check had no ../shared to compare and passed as N/A. Its guard run failed only on dribble_quiet, which had just entered the lock and was not yet on the pending list.
 
-| Check | 8 cores | 2 CPUs |
+Where the two-CPU run spent its time, from the file times of its build folder and the times that signoff and the test runner print:
+
+| Phase | Wall time |
+| --- | --- |
+| build (layouts, netlists, testbenches) | 14 s |
+| tcltest suites, two at a time | about 230 s |
+| `signoff run signoff/primitives.toml` | about 90 s |
+| `signoff run signoff/guard.toml` | 754 s |
+
+## Time by testbench and fault
+
+Each signoff run writes its run.sp as it starts and its run.log (and post.log, for a post script) as it ends, so the difference is that run's time. The table sums those times over each bench's runs. signoff runs as many at once as there are CPUs, so on 8 cores a run shares the machine with seven others and takes longer than alone. The eop deck alone on one core took 96.5 s of analysis at tt with 4 ns edges.
+
+| Bench or fault | Runs | 8 cores, sum (longest) | 2 CPUs, sum (longest) |
+| --- | --- | --- | --- |
+| guard trip (detector block, 3 corners and 40 samples) | 43 | 42.3 s (1.5 s) | 41.7 s (1.3 s) |
+| guard cmp (detector and comparator blocks, 3 corners and 40 samples) | 43 | 178.4 s (5.6 s) | 209.3 s (8.3 s) |
+| guard upper (whole guard, 3 corners) | 3 | 62.9 s (21.4 s) | 72.0 s (24.6 s) |
+| guard eop (whole guard, 3 corners, 4 ns and 20 ns) | 6 | 579.1 s (99.8 s) | 616.3 s (116.0 s) |
+| guard jk (whole guard, 3 corners) | 3 | 197.6 s (67.0 s) | 217.1 s (75.8 s) |
+| fault ratios_swapped, jk runs | 3 | 229.8 s (78.0 s) | 255.0 s (95.2 s) |
+| fault ratios_swapped, whole check with its rebuild | | 87 s | 171 s |
+| primitives ratioed, mirror, trim, pnp (3 corners each) | 12 | 100.3 s | 114.0 s |
+| primitives pair and mim (40 samples each) | 80 | 26.0 s | 23.5 s |
+
+The tcltest suites now run in parallel, one tclsh a suite, as many at once as `nproc` gives (2 under taskset). Before, they ran one after another for about 9 minutes. The longest suites in the two-CPU run were guard.test (227.6 s), window.test (136.0 s), upper.test (21.8 s) and cmp.test (12.9 s). The other twelve took 32 s together.
+
+Every bench's `minutes` in signoff/guard.toml is at least three times its longest run on two CPUs: trip 1, cmp 1, upper 2, eop 6 and jk 5.
+
+## Levers
+
+- The trip testbench holds the detector block alone and the cmp testbench the detector and comparator blocks. The 43 trip runs went from 1161.6 s to 42.3 s and the 43 cmp runs from 380.8 s to 178.4 s (8 cores, e825826 against 69f88f8), and the guard's spec check from 320 s to 144 s. The detector block alone also falls back to gmin stepping less often in its sweeps (16 times against 36 in sample 1, 7 against 226 at ss_cold_low), and each point is cheaper. Every trip and the comparator skew at the three corners came out the same to the last printed digit (doc/guard.md).
+- The tcltest suites in parallel, as above.
+- A 50 ps largest step in the eop guard deck (in place of 20 ps) was tried and not kept. The six runs took 402 s in place of 579 s on 8 cores, but fire1_ns moved by up to 7 ps, fire2_ns by up to 3 ps and the leads by up to 37 ps, so the figures did not stay as printed.
+- The upper testbench still holds the whole guard. Its three runs take about 70 s in all.
+
+## What the coming blocks will add
+
+The estimates below start from the runs above: the eop deck takes about 100 s a run at 2.1 ms per time point (46,478 points for 908.7 ns at a 20 ps largest step, 199 transistors in the guard). To see what a clocked island of standard cells does to that, the eop deck at tt with 4 ns edges was run once more with 28 sky130_fd_sc_hd__dfxtp_1 flops and 28 inverters added (seven 4-bit ripple counters on vdd, clocked at 48 MHz, 728 transistors), about the size of the planned FSM. The run took the same number of time points (46,929) but 889 s of analysis in place of 96.5 s, 9.2 times as long. Its fire1_ns and fire2_ns were those of the run without the load.
+
+| Addition | Runs (assumed) | CPU minutes (estimate) |
 | --- | --- | --- |
-| primitives: lock | 0 s | 0 s |
-| primitives: drc (18 cells, Magic and KLayout) | 10 s | 10 s |
-| primitives: lvs (18 cells) | 3 s | 25 s |
-| primitives: pex (18 cells, the mirrors and trim strings with wiring resistance) | 5 s | 25 s |
-| primitives: spec (ratioed, mirror, trim and pnp testbenches at 3 corners, pair and mim testbenches at 40 samples) | 35 s | 82 s |
-| guard: drc, lvs and pex (the two detector cells) | 6 s | 7 s |
-| guard: spec (trip at 3 corners and 40 samples, eop at 3 corners and 2 rise times, jk at 3 corners) | 109 s | 395 s |
-| guard: faults (ratios_swapped, rebuilt and judged on jk at 3 corners) | 31 s | 59 s |
+| bias testbench (DC at 3 corners and 4 crossings, start-up in both orders at 2 corners, power-good thresholds) | about 12 | 1 to 3 |
+| trimcal testbench (a search of up to 7 codes at 3 corners, replica and a counter of standard cells) | 3, about 7 transients each | 10 to 35 |
+| leg testbench (4 legs, rise, fall and peak at 3 corners, system testbench) | 3 to 12 | 2 to 6 |
+| rcwin testbench (its own search at 3 corners, then a fixed fire pulse) | 3 | 10 to 35 |
+| padcap testbench (operating point and AC at 12 MHz, 4 cases at 3 corners) | 12 | 1 |
+| FSM (gate-level run in iverilog, transistor-level run of the first EOP at 3 corners, level shifter at 3 corners) | 6 | 5 to 10 |
+| eop deck with the legs (en low 0.9 us and en high 1.7 us, about 2.9 times the points) | 6 | 35 to 50 |
+| the same with the FSM at transistor level in the top (9.2 times the cost a point) | 6 | 260 to 450 |
+| jk deck with the FSM at transistor level in the top | 3 | 30 to 40 |
+| faults w_halved (overshoot_cut) and rc_shorted (overshoot_cut and undershoot_cut as two entries), 18 eop runs | 18 | 105 to 150 without the FSM in the top, 800 or more with it |
 
-On two CPUs the checks overlap, so their times add up to more than the run. The build before signoff and the 230 test cases take the rest.
+CI today takes 33.8 CPU minutes held to two CPUs, about 18 minutes of wall time. The benches of the bias, trimcal, leg, rcwin, padcap and FSM issues on their own blocks would add roughly 30 to 90 CPU minutes. With today's 34 that is 64 to 124 CPU minutes, 32 to 62 minutes on two cores, already at the edge of the budget. The whole-guard decks are what does not fit. With the legs alone the eop deck and the two schematic faults come to about 140 to 200 CPU minutes, 70 to 100 minutes on two cores. With the FSM at transistor level inside every whole-guard run they come to many hours. So before the legs and the FSM enter the top, the issues that bring them must apply the plan's levers in its order: the decks' ngspice options and time step (the 50 ps trial above moved the timing figures by a few ps for 30% less time), a leaner model of the digital island in the whole-guard decks, with the FSM's transistor-level run on its own block, and fewer eop transients per fault. The trimcal and rcwin searches should also be kept to a single transient each where the replica can be timed that way.
 
-The trip testbench first swept each pad from 3.3 V to 0 V in 1 mV steps. Under signoff its mismatch samples needed gmin stepping at many points and took about 45 s each on two cores, so CI took 667.4 s of wall time (3667.6 s of CPU) on 8 cores at commit e1a529e and 1608.1 s (3041.5 s of CPU) on 2 CPUs at commit ba07cf1. A 10 mV sweep followed by a 0.5 mV sweep around each crossing gives the same trips and brought CI to the times above. At ba07cf1 the jk guard deck also went from a 20 ps to a 50 ps largest step, which halved its run.
+## Earlier runs
 
-Earlier runs of the same kind:
-
-| Commit | Cells | Library testbenches | Test cases | 8 cores, wall (CPU) | 2 CPUs, wall (CPU) |
-| --- | --- | --- | --- | --- | --- |
-| 19f6024 | 6 | 1 | 91 | 23.5 s (36.3 s) | 22.0 s (28.9 s) |
-| f353b59 | 10 | 3 | 107 | 36.4 s (87.9 s) | 52.0 s (82.2 s) |
-| c3fbdc1 | 14 | 5 | 124 | 57.5 s (182.6 s) | 100.5 s (171.2 s) |
-| 65d6b60 | 18 | 6 | 145 | 73.4 s (225.3 s) | 136.6 s (229.9 s) |
+| Commit | Contents | 8 cores, wall (CPU) | 2 CPUs, wall (CPU) |
+| --- | --- | --- | --- |
+| 19f6024 | 6 cells, 1 library testbench, 91 test cases | 23.5 s (36.3 s) | 22.0 s (28.9 s) |
+| f353b59 | 10 cells, 3 library testbenches, 107 test cases | 36.4 s (87.9 s) | 52.0 s (82.2 s) |
+| c3fbdc1 | 14 cells, 5 library testbenches, 124 test cases | 57.5 s (182.6 s) | 100.5 s (171.2 s) |
+| 65d6b60 | 18 cells, 6 library testbenches, 145 test cases | 73.4 s (225.3 s) | 136.6 s (229.9 s) |
+| e1a529e | guard detector and window, trip with 1 mV sweeps | 667.4 s (3667.6 s) | |
+| ba07cf1 | the same | | 1608.1 s (3041.5 s) |
+| 7a8470f | trip with coarse and fine sweeps, jk at 50 ps | 268.1 s (1204.4 s) | 635.0 s (1129.3 s) |
+| cb7e9ad | comparator and upper detectors, cmp and upper testbenches | 799.5 s (2937.6 s) | |
+| e825826 | the same, before this change | 847.4 s (3117.5 s) | |
 
 ## System testbench
 
@@ -48,8 +96,4 @@ The disabled decks of the system testbench are not run by signoff in CI. They we
 | eop, nothing at the pads | 908.7 ns | 0.6 s |
 | jk, nothing at the pads | 2.82 us | 1.5 s |
 
-The SOA post script adds 0.25 s to an eop run and 0.9 s to a jk run. The whole `make bench` (72 runs) took 37.8 s of wall time and 168 s of CPU on 8 cores. The plan expects the extracted guard at 1 to 2 minutes per eop transient, so the stand-in's second says nothing yet about the guard's own cost.
-
-The guard decks were timed once each as ngspice runs, alone on one core, of the decks that signoff wrote at tt with 4 ns edges in CI at commit e1a529e. The eop guard deck took 27.6 s of wall time for its 908.7 ns transient and two DC sweeps. The jk guard deck took 62.8 s with a 20 ps largest step and 27.4 s with 50 ps.
-
-Against the plan's budget of about 100 CPU minutes, CI now takes about 20 CPU minutes, with only the detector and window in the guard.
+The SOA post script adds 0.25 s to an eop run and 0.9 s to a jk run. The whole `make bench` (72 runs) took 37.8 s of wall time and 168 s of CPU on 8 cores.

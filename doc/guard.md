@@ -110,7 +110,7 @@ Unless named otherwise, the figures below come from `signoff run signoff/guard.t
 | trip.vt2_mv | 880.6 | 1004.0 | 723.5 |
 | trip.vt_gap_mv | 52.5 | 43.8 | 66.5 |
 
-In 40 mismatch samples at tt the gap runs from 33.4 mV (sample 18) to 77.2 mV, with a sigma of 10.5 mV, so detector_order (at least 10 mV) is met on the schematic. The sweeps of the trip testbench later moved from 1 mV steps over the whole range to a 10 mV sweep and a 0.5 mV sweep around each crossing, which changed no trip by more than 0.03 mV at tt (`signoff sim signoff/guard.toml trip --corner tt`). The eop deck finds the same trips from a DC sweep of the TX sources through the whole channel (933.07 and 880.59 mV at tt), which is the second simulation of this figure. The stretch row detector_trip_target (300 to 500 mV) is missed at every corner and stays on the pending list.
+In 40 mismatch samples at tt the gap runs from 33.4 mV (sample 18) to 77.2 mV, with a sigma of 10.5 mV, so detector_order (at least 10 mV) is met on the schematic. Since commit 69f88f8 the trip testbench holds the detector block alone, not the whole guard. In the CI run at that commit every trip and gap of the three corners and the 40 samples came out the same as in a fresh-clone run at e825826, to the last printed digit, and the 43 runs took 42.3 s of run time against 1161.6 s before (doc/ci.md). signoff/guard.toml lists det and cmp as cells of their own with no layout yet, and names the block that each of the two testbenches holds, so signoff puts the blocks' schematic netlists into these runs now and their own extractions once Release 3 lays them out. The sweeps of the trip testbench had earlier moved from 1 mV steps over the whole range to a 10 mV sweep and a 0.5 mV sweep around each crossing, which changed no trip by more than 0.03 mV at tt (`signoff sim signoff/guard.toml trip --corner tt`). The eop deck finds the same trips from a DC sweep of the TX sources through the whole channel (933.07 and 880.59 mV at tt), which is the second simulation of this figure. The stretch row detector_trip_target (300 to 500 mV) is missed at every corner and stays on the pending list.
 
 ### Scenario-1 fire time
 
@@ -142,16 +142,16 @@ eop.fire2_ns is the time from padp - padn crossing the comparator's skew, taken 
 
 The budget of 1 ns at ss_cold_low with 4 ns edges is met. With 20 ns edges the differential crosses the skew more slowly, so the same comparator takes longer, and fire2 still leads the padn minimum by almost 5 ns.
 
-The comparator testbench (benches/cmp) sweeps the pads about a common mode of 0 V and 0.3 V with arm high, times the ready gate from arm in SE0, and reads the guard's supply current with the pads at 0 V. The figures below come from the same CI run at commit 5f0af15.
+The comparator testbench (benches/cmp) sweeps the pads about a common mode of 0 V and 0.3 V with arm high, times the ready gate from arm in SE0, and reads the supply current with the pads at 0 V. Since commit 69f88f8 it holds the comparator and the detector block, which carries the bias diode and gives the ready gate its SE0 inputs, in place of the whole guard. The figures below come from the same CI run at commit 5f0af15, and the CI run at 69f88f8 gave the same skew and ready time at the three corners to the last printed digit. The supply currents there are lower by at most 0.01 uA, without the window and the upper detectors.
 
 | Figure | tt | ss_cold_low | ff_hot_high |
 | --- | --- | --- | --- |
 | cmp.skew_mv at 0 V / 0.3 V | 96.8 / 92.5 | 85.3 / 83.0 | 121.1 / 109.4 |
 | cmp.ready_ns | 9.2 | 9.3 | 10.1 |
-| guard current, disarmed (uA) | 7.82 | 7.41 | 8.30 |
-| guard current, armed (uA) | 244.7 | 227.2 | 277.3 |
+| supply current, disarmed (uA) | 7.82 | 7.41 | 8.30 |
+| supply current, armed (uA) | 244.7 | 227.2 | 277.3 |
 
-In 40 mismatch samples at tt the skew runs from 73.2 to 128.2 mV, so comparator_skew (30 to 200 mV) is met on the schematic, and the stretch row comparator_skew_target (50 to 150 mV) is met at the CI corners. The comparator draws nothing while disarmed, so it takes nothing of the idle budget. Armed, it draws about 230 to 270 uA for about 100 ns in each EOP.
+In 40 mismatch samples at tt the skew runs from 67.5 to 134.2 mV (mean 99.3 and 95.1 mV at 0 V and 0.3 V common mode, sigma 14.0 and 13.9 mV), so comparator_skew (30 to 200 mV) is met on the schematic. On the whole guard, in a fresh-clone run at commit e825826, the same seeds gave 73.2 to 128.2 mV (mean 99.7 and 95.7 mV, sigma 14.5 mV). The upper detectors and the window no longer come before the comparator in the netlist, and that alone moves each seed's draw. A scratch copy of the new testbench with those two blocks put back ahead of the comparator gave every sample of the e825826 run exactly. The stretch row comparator_skew_target (50 to 150 mV) is met at the CI corners. The comparator draws nothing while disarmed, so it takes nothing of the idle budget. Armed, it draws about 230 to 270 uA for about 100 ns in each EOP.
 
 ### Upper detectors
 
@@ -174,7 +174,7 @@ The window's own cases are in tests/window.test, on the whole guard at tt with i
 
 ### Static current
 
-The whole guard draws 22.1 uA in J and in K at tt, 20.9 uA at ss_cold_low and 23.7 uA at ff_hot_high (trip.i_j_ua and trip.i_k_ua, which agree to 0.02 uA). Nearly all of it is from vddio. The current holds the 5 uA that the testbench draws through the bias diode, about 2.8 uA in the vcasc branch and about 14.3 uA in the pull-up of the detector whose pad is high. The pull-up carries more than twice the bias because of channel-length modulation in the L = 0.5 mirror. In the window's scratch decks the window alone drew under 12 nA at every corner.
+The detector block draws 22.1 uA in J and in K at tt, 20.9 uA at ss_cold_low and 23.7 uA at ff_hot_high (trip.i_j_ua and trip.i_k_ua, which agree to 0.02 uA, CI run at commit 69f88f8). Nearly all of it is from vddio. The current holds the 5 uA that the testbench draws through the bias diode, about 2.8 uA in the vcasc branch and about 14.3 uA in the pull-up of the detector whose pad is high. The pull-up carries more than twice the bias because of channel-length modulation in the L = 0.5 mirror. In the window's scratch decks the window alone drew under 12 nA at every corner. A scratch operating point of each block on its own supply at ss_cold_low, with the pads in J and in K, gave 20.9 uA for the detector block and under 0.1 nA each for the upper detectors, the window and the disarmed comparator. The trip testbench on the whole guard had read 39.4 uA in K at ss_cold_low at commit e825826, at the first point of a DC sweep that started from the previous sweep's state. That reading did not come back at the operating point, and we did not find which node held it. The idle testbench will read the current in a transient.
 
 The plan's idle budget gives the detector pull-ups 8 uA. The detector takes about 17 uA beside the bias diode, so it uses about 9 uA of the 47 uA margin of idle_current (100 uA). The 5 uA through the diode belongs to the bias block's 30 uA once that block drives ibias_det.
 
