@@ -14,6 +14,8 @@ Both runs were made on this machine (8 cores, AMD EPYC, one thread a core) from 
 | 2 CPUs | 1087.4 s (18.1 min) | 2025.9 s (33.8 min) |
 | 8 cores, commit e825826, before this change | 847.4 s | 3117.5 s |
 
+A third run on 8 cores, at commit 6daf049 (the same circuits and testbenches, with the bench time limits of this note), ended green in 642.7 s of wall time and 2537.9 s of CPU. Its signoff runs were 30 to 50% slower than at 69f88f8, the longest eop run 146.1 s, so run times on this machine vary by that much from one run to the next, and the estimates below should be read with that spread.
+
 The run at e825826 was made the same way in a clone outside the project's folder, so its lock check had no ../shared to compare and passed as N/A. Its guard run failed only on dribble_quiet, which had just entered the lock and was not yet on the pending list.
 
 Where the two-CPU run spent its time, from the file times of its build folder and the times that signoff and the test runner print:
