@@ -15,9 +15,9 @@ set cmpDefaults {
 
 # Every subcircuit of the bench netlist is dropped, whatever cells the
 # blocks hold, and the stand-in takes the place of the detector block and
-# the comparator. Project files are
-# written into the deck, as signoff writes them, because in hsa mode a blank
-# followed by $ starts a comment in an included file.
+# the comparator. Project files are written into the deck, as signoff
+# writes them, because in hsa mode a blank followed by $ starts a comment
+# in an included file.
 proc cmpDeck {{changes {}} {dropPattern {}} {standin {}}} {
     global root env cmpStandin cmpDefaults
     if {$standin eq {}} {

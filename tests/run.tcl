@@ -130,8 +130,8 @@ proc readSuite {channel suite} {
     set done($suite) 1
 }
 
-# A worker that ends without its summary line, or whose summary disagrees
-# with its exit status, counts as one failure more.
+# A worker that ends without its summary line, or whose last summary
+# disagrees with its exit status, counts as one failure more.
 proc printFinished {} {
     global suites printed done outputs passed failed started
     while {$printed < [llength $suites] && [info exists done([lindex $suites $printed])]} {
@@ -140,7 +140,9 @@ proc printFinished {} {
         puts -nonewline $text
         set name [file tail $suite]
         puts [format "time %s: %.1f s" $name [expr {($ended - [dict get $started $suite]) / 1000.0}]]
-        if {[regexp -line "^suite [string map {. \\.} $name]: (\\d+) passed, (\\d+) failed$" $text -> suitePassed suiteFailed]} {
+        set summaries [regexp -all -inline -line "^suite [string map {. \\.} $name]: (\\d+) passed, (\\d+) failed$" $text]
+        if {$summaries ne {}} {
+            lassign [lrange $summaries end-2 end] - suitePassed suiteFailed
             incr passed $suitePassed
             incr failed $suiteFailed
             if {($suiteFailed > 0) != ($status != 0)} {

@@ -85,6 +85,14 @@ test runner-false-summary {a summary of no failures with a failing exit counts o
     list $code [runnerTotals $output] [regexp -line {^==== beta.test exited 1 with 0 failed$} $output]
 } -result {1 {5 1} 1}
 
+# A summary line printed by the suite itself comes before the worker's own.
+test runner-last-summary {only the worker's last summary line is counted} -body {
+    set folder [runnerTree last_summary [list alpha $runnerPass \
+        beta "puts {suite beta.test: 9 passed, 0 failed}\n$runnerFail"]]
+    lassign [runnerRun $folder] code output
+    list $code [runnerTotals $output]
+} -result {1 {2 1}}
+
 test runner-no-suites {a folder with no suites fails} -body {
     set folder [runnerTree no_suites {}]
     lassign [runnerRun $folder] code output

@@ -16,7 +16,7 @@ Both runs were made on this machine (8 cores, AMD EPYC, one thread a core) from 
 
 A third run on 8 cores, at commit 6daf049 (the same circuits and testbenches, with the bench time limits of this note), ended green in 642.7 s of wall time and 2537.9 s of CPU. Its signoff runs were 30 to 50% slower than at 69f88f8, the longest eop run 146.1 s, so run times on this machine vary by that much from one run to the next, and the estimates below should be read with that spread.
 
-The run at e825826 was made the same way in a clone outside the project's folder, so its lock check had no ../shared to compare and passed as N/A. Its guard run failed only on dribble_quiet, which had just entered the lock and was not yet on the pending list.
+The run at e825826 was made the same way, with the lock copied in, but in a clone under /tmp, beside which signoff found no lock folder, so its lock check printed N/A and compared nothing. In its report.json the guard's spec check failed on dribble_quiet alone outside the pending list, because that row had just entered the lock.
 
 Where the two-CPU run spent its time, from the file times of its build folder and the times that signoff and the test runner print:
 
@@ -29,7 +29,7 @@ Where the two-CPU run spent its time, from the file times of its build folder an
 
 ## Time by testbench and fault
 
-Each signoff run writes its run.sp as it starts and its run.log (and post.log, for a post script) as it ends, so the difference is that run's time. The table sums those times over each bench's runs. signoff runs as many at once as there are CPUs, so on 8 cores a run shares the machine with seven others and takes longer than alone. The eop deck alone on one core took 96.5 s of analysis at tt with 4 ns edges.
+Each signoff run writes its run.sp as it starts and its run.log (and post.log, for a post script) as it ends, so the difference is that run's time. The table sums those times over each bench's runs. signoff runs as many at once as there are CPUs, so on 8 cores a run shares the machine with seven others and takes longer than alone. The eop deck alone on one core took 96.5 s of analysis at tt with 4 ns edges, in an ngspice run of the run.sp that `signoff sim signoff/guard.toml eop --corner tt --at trise=4n` wrote from the netlists of 69f88f8.
 
 | Bench or fault | Runs | 8 cores, sum (longest) | 2 CPUs, sum (longest) |
 | --- | --- | --- | --- |
@@ -51,12 +51,12 @@ Every bench's `minutes` in signoff/guard.toml is at least three times its longes
 
 - The trip testbench holds the detector block alone and the cmp testbench the detector and comparator blocks. The 43 trip runs went from 1161.6 s to 42.3 s and the 43 cmp runs from 380.8 s to 178.4 s (8 cores, e825826 against 69f88f8), and the guard's spec check from 320 s to 144 s. The detector block alone also falls back to gmin stepping less often in its sweeps (16 times against 36 in sample 1, 7 against 226 at ss_cold_low), and each point is cheaper. Every trip and the comparator skew at the three corners came out the same to the last printed digit (doc/guard.md).
 - The tcltest suites in parallel, as above.
-- A 50 ps largest step in the eop guard deck (in place of 20 ps) was tried and not kept. The six runs took 402 s in place of 579 s on 8 cores, but fire1_ns moved by up to 7 ps, fire2_ns by up to 3 ps and the leads by up to 37 ps, so the figures did not stay as printed.
+- A 50 ps largest step in the eop guard deck (in place of 20 ps) was tried and not kept. In `signoff sim signoff/guard.toml eop` on 8 cores, with the netlists of 69f88f8 and only the deck's step changed, the six runs took 402 s in place of 575 s (the CI run at e825826 with its 20 ps step), but fire1_ns moved by up to 7 ps, fire2_ns by up to 3 ps and the leads by up to 37 ps, so the figures did not stay as printed.
 - The upper testbench still holds the whole guard. Its three runs take about 70 s in all.
 
 ## What the coming blocks will add
 
-The estimates below start from the runs above: the eop deck takes about 100 s a run at 2.1 ms per time point (46,478 points for 908.7 ns at a 20 ps largest step, 199 transistors in the guard). To see what a clocked island of standard cells does to that, the eop deck at tt with 4 ns edges was run once more with 28 sky130_fd_sc_hd__dfxtp_1 flops and 28 inverters added (seven 4-bit ripple counters on vdd, clocked at 48 MHz, 728 transistors), about the size of the planned FSM. The run took the same number of time points (46,929) but 889 s of analysis in place of 96.5 s, 9.2 times as long. Its fire1_ns and fire2_ns were those of the run without the load.
+The estimates below start from the runs above: the eop deck takes about 100 s a run at 2.1 ms per time point (46,478 points for 908.7 ns at a 20 ps largest step, 199 transistors in the guard). To see what a clocked island of standard cells does to that, the same run.sp (tt, 4 ns edges, netlists of 69f88f8) was run once more, alone on one core, with 28 sky130_fd_sc_hd__dfxtp_1 flops and 28 inverters added (seven 4-bit ripple counters on vdd, clocked at 48 MHz, 728 transistors), about the size of the planned FSM. The run took the same number of time points (46,929) but 889 s of analysis in place of 96.5 s, 9.2 times as long. Its fire1_ns and fire2_ns were those of the run without the load.
 
 | Addition | Runs (assumed) | CPU minutes (estimate) |
 | --- | --- | --- |

@@ -174,7 +174,7 @@ The window's own cases are in tests/window.test, on the whole guard at tt with i
 
 ### Static current
 
-The detector block draws 22.1 uA in J and in K at tt, 20.9 uA at ss_cold_low and 23.7 uA at ff_hot_high (trip.i_j_ua and trip.i_k_ua, which agree to 0.02 uA, CI run at commit 69f88f8). Nearly all of it is from vddio. The current holds the 5 uA that the testbench draws through the bias diode, about 2.8 uA in the vcasc branch and about 14.3 uA in the pull-up of the detector whose pad is high. The pull-up carries more than twice the bias because of channel-length modulation in the L = 0.5 mirror. In the window's scratch decks the window alone drew under 12 nA at every corner. A scratch operating point of each block on its own supply at ss_cold_low, with the pads in J and in K, gave 20.9 uA for the detector block and under 0.1 nA each for the upper detectors, the window and the disarmed comparator. The trip testbench on the whole guard had read 39.4 uA in K at ss_cold_low at commit e825826, at the first point of a DC sweep that started from the previous sweep's state. That reading did not come back at the operating point, and we did not find which node held it. The idle testbench will read the current in a transient.
+The detector block draws 22.1 uA in J and in K at tt, 20.9 uA at ss_cold_low and 23.7 uA at ff_hot_high (trip.i_j_ua and trip.i_k_ua, which agree to 0.02 uA, CI run at commit 69f88f8). Nearly all of it is from vddio. The current holds the 5 uA that the testbench draws through the bias diode, about 2.8 uA in the vcasc branch and about 14.3 uA in the pull-up of the detector whose pad is high. The pull-up carries more than twice the bias because of channel-length modulation in the L = 0.5 mirror. In the window's scratch decks the window alone drew under 12 nA at every corner. A scratch operating point of each block on its own supply at ss_cold_low, from the netlist of the fresh-clone run at e825826, with the pads in J and in K, gave 20.9 uA for the detector block and under 0.1 nA each for the upper detectors, the window and the disarmed comparator. The trip testbench on the whole guard had read 39.4 uA in K at ss_cold_low at commit e825826, at the first point of a DC sweep that started from the previous sweep's state. That reading did not come back at the operating point, and we did not find which node held it. The idle testbench will read the current in a transient.
 
 The plan's idle budget gives the detector pull-ups 8 uA. The detector takes about 17 uA beside the bias diode, so it uses about 9 uA of the 47 uA margin of idle_current (100 uA). The 5 uA through the diode belongs to the bias block's 30 uA once that block drives ibias_det.
 
