@@ -16,16 +16,17 @@ CELLS := ratioed_inverter_small ratioed_inverter_large \
 	pnp_bias_small pnp_bias_large dnwell_ring_small dnwell_ring_large
 # The guard's own cells, drawn by the same generators but not examples of
 # the library, so signoff/primitives.toml does not list them.
-GUARD_CELLS := ratioed_det_p ratioed_det_n cmp_pair cmp_load
+GUARD_CELLS := ratioed_det_p ratioed_det_n cmp_pair cmp_load bias_sink bias_r1 bias_r2 rc_string
 BENCHES := ratioed pair mirror trim mim pnp
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 # The guard's schematic netlist holds every block below it.
-GUARD_BLOCKS := guard det window upper cmp cmp_pair cmp_load ratioed_det_p ratioed_det_n
-GUARD_BENCHES := trip cmp upper
+GUARD_BLOCKS := guard det window upper cmp cmp_pair cmp_load ratioed_det_p ratioed_det_n \
+	trimcal trim_shift rc_string bias bias_r1 bias_r2 bias_sink
+GUARD_BENCHES := trip cmp upper trimcal bias
 
-.PHONY: all layouts netlists benches system figures bench plots survey trim-plot tests test signoff clean
+.PHONY: all layouts netlists benches system figures bench plots survey trim-plot tests test signoff pvt clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists benches figures
@@ -182,6 +183,12 @@ test: layouts netlists benches tests
 	signoff run signoff/guard.toml
 
 signoff: test
+
+# PVT RUN
+# Every bench at the 45 corners of the PVT limits, outside CI. It takes
+# many CPU hours on the whole-guard decks.
+pvt: layouts netlists benches
+	signoff run signoff/guard_pvt.toml
 
 clean:
 	rm -rf build

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {ibias_det, pgood, arm and clear are pins until the bias block and the FSM drive them.
-clk, en, trim[5:0], cal and slow wait for the FSM, the legs and the RC replica.} -400 -560 0 0 0.3 0.3 {}
+T {arm and clear are pins until the FSM and its level shifter drive them.
+clk drives only the RC replica until the FSM is in.} -400 -560 0 0 0.3 0.3 {}
 C {det.sym} 0 -300 0 0 {name=xdet}
 C {lab_pin.sym} -80 -360 0 0 {name=l1 lab=padp}
 C {lab_pin.sym} -80 -340 0 0 {name=l2 lab=padn}
@@ -52,24 +52,39 @@ C {lab_pin.sym} 480 30 0 1 {name=l39 lab=vss}
 C {iopin.sym} -400 -500 0 0 {name=p1 lab=padp}
 C {iopin.sym} -400 -480 0 0 {name=p2 lab=padn}
 C {ipin.sym} -400 -460 0 0 {name=p3 lab=clk}
-C {lab_pin.sym} -380 -460 0 1 {name=l40 lab=clk}
-C {noconn.sym} -380 -460 0 1 {name=n41}
 C {ipin.sym} -400 -440 0 0 {name=p4 lab=en}
-C {lab_pin.sym} -380 -440 0 1 {name=l42 lab=en}
-C {noconn.sym} -380 -440 0 1 {name=n43}
 C {ipin.sym} -400 -420 0 0 {name=p5 lab=trim[5:0]}
-C {lab_pin.sym} -380 -420 0 1 {name=l44 lab=trim[5:0]}
-C {noconn.sym} -380 -420 0 1 {name=n45}
 C {ipin.sym} -400 -400 0 0 {name=p6 lab=cal}
-C {lab_pin.sym} -380 -400 0 1 {name=l46 lab=cal}
-C {noconn.sym} -380 -400 0 1 {name=n47}
-C {ipin.sym} -400 -380 0 0 {name=p7 lab=ibias_det}
-C {ipin.sym} -400 -360 0 0 {name=p8 lab=pgood}
 C {ipin.sym} -400 -340 0 0 {name=p9 lab=arm}
 C {ipin.sym} -400 -320 0 0 {name=p10 lab=clear}
 C {opin.sym} -400 -300 0 0 {name=p11 lab=slow}
-C {lab_pin.sym} -380 -300 0 1 {name=l48 lab=slow}
-C {noconn.sym} -380 -300 0 1 {name=n49}
 C {iopin.sym} -400 -280 0 0 {name=p12 lab=vddio}
 C {iopin.sym} -400 -260 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -400 -240 0 0 {name=p14 lab=vss}
+C {trim_shift.sym} 0 300 0 0 {name=xtrim}
+C {lab_pin.sym} -90 260 0 0 {name=l101 lab=trim[5:0]}
+C {lab_pin.sym} -90 280 0 0 {name=l102 lab=vdd_ok}
+C {lab_pin.sym} 90 260 0 1 {name=l103 lab=tio[5:0]}
+C {lab_pin.sym} 90 280 0 1 {name=l104 lab=vddio}
+C {lab_pin.sym} 90 300 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} 90 320 0 1 {name=l106 lab=vss}
+C {bias.sym} 400 300 0 0 {name=xbias}
+C {lab_pin.sym} 320 230 0 0 {name=l107 lab=en}
+C {lab_pin.sym} 320 250 0 0 {name=l108 lab=tio[5:0]}
+C {lab_pin.sym} 480 230 0 1 {name=l109 lab=ibias_det}
+C {lab_pin.sym} 480 250 0 1 {name=l110 lab=pgood}
+C {lab_pin.sym} 480 270 0 1 {name=l111 lab=pgood_lv}
+C {lab_pin.sym} 480 290 0 1 {name=l112 lab=vdd_ok}
+C {lab_pin.sym} 480 310 0 1 {name=l113 lab=vddio}
+C {lab_pin.sym} 480 330 0 1 {name=l114 lab=vdd}
+C {lab_pin.sym} 480 350 0 1 {name=l115 lab=vss}
+C {trimcal.sym} 0 600 0 0 {name=xcal}
+C {lab_pin.sym} -90 560 0 0 {name=l116 lab=clk}
+C {lab_pin.sym} -90 580 0 0 {name=l117 lab=cal}
+C {lab_pin.sym} -90 600 0 0 {name=l118 lab=pgood_lv}
+C {lab_pin.sym} -90 620 0 0 {name=l119 lab=tio[5:0]}
+C {lab_pin.sym} 90 560 0 1 {name=l120 lab=slow}
+C {lab_pin.sym} 90 580 0 1 {name=l121 lab=vddio}
+C {lab_pin.sym} 90 600 0 1 {name=l122 lab=vdd}
+C {lab_pin.sym} 90 620 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} -90 640 0 0 {name=l190 lab=vdd_ok}

@@ -29,17 +29,11 @@ L 4 -90 10 -70 10 {}
 B 5 -92.5 7.5 -87.5 12.5 {name=cal dir=in}
 T {cal} -65 6 0 0 0.2 0.2 {}
 L 4 -90 30 -70 30 {}
-B 5 -92.5 27.5 -87.5 32.5 {name=ibias_det dir=in}
-T {ibias_det} -65 26 0 0 0.2 0.2 {}
+B 5 -92.5 27.5 -87.5 32.5 {name=arm dir=in}
+T {arm} -65 26 0 0 0.2 0.2 {}
 L 4 -90 50 -70 50 {}
-B 5 -92.5 47.5 -87.5 52.5 {name=pgood dir=in}
-T {pgood} -65 46 0 0 0.2 0.2 {}
-L 4 -90 70 -70 70 {}
-B 5 -92.5 67.5 -87.5 72.5 {name=arm dir=in}
-T {arm} -65 66 0 0 0.2 0.2 {}
-L 4 -90 90 -70 90 {}
-B 5 -92.5 87.5 -87.5 92.5 {name=clear dir=in}
-T {clear} -65 86 0 0 0.2 0.2 {}
+B 5 -92.5 47.5 -87.5 52.5 {name=clear dir=in}
+T {clear} -65 46 0 0 0.2 0.2 {}
 L 4 70 -90 90 -90 {}
 B 5 87.5 -92.5 92.5 -87.5 {name=slow dir=out}
 T {slow} 65 -94 0 1 0.2 0.2 {}

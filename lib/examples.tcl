@@ -24,12 +24,22 @@ set examples {
 
 # GUARD CELLS
 # Cells of the guard itself, not examples of the library: the two cascoded
-# detectors of the detector block (cells/det.sch). Their sizes are those of
-# cells/ratioed_det_p.sch and ratioed_det_n.sch, with the width of each
-# finger given here.
+# detectors of the detector block (cells/det.sch), the comparator's pair and
+# load, the bias block's sink and strings, and the time-base string of the
+# RC replica. Their sizes are those of their schematics in cells/, with the
+# width of each finger given here.
+# The generator cannot split one output column evenly round one reference
+# column, so bias_sink draws each W = 4 device of its schematic as two units
+# of W = 2, which LVS merges. A string of 95 units 1.41 um wide leaves no
+# room in three rows for the risers of bit 5, so bias_r1 and rc_string take
+# four.
 set guard_cells {
     ratioed_det_p {ratioed_inverter {nw 4 nl 0.5 nnf 1 pw 1 pl 0.5 pnf 2 pullup starved cascode 1 cw 1 cl 0.5}}
     ratioed_det_n {ratioed_inverter {nw 4 nl 0.5 nnf 2 pw 1 pl 0.5 pnf 2 pullup starved cascode 1 cw 1 cl 0.5}}
     cmp_pair {centroid_pair {w 4 l 0.5 nf 1 units_a 8 units_b 4 rows 1}}
     cmp_load {cascode_mirror {form pmos ratio 1 ref_units 2 rows 1 w 2 l 1 nf 1 cw 1.5 cl 0.5}}
+    bias_sink {cascode_mirror {form nmos ratio 1 ref_units 2 rows 1 w 2 l 4 nf 1 cw 2 cl 2}}
+    bias_r1 {trim_string {form nmos w 1.41 l 3.5 head 32 sw_w 6 sw_l 0.5 rows 4}}
+    bias_r2 {trim_string {form nmos w 0.69 l 13 head 32 sw_w 1.5 sw_l 0.5 rows 3}}
+    rc_string {trim_string {form nmos w 1.41 l 8 head 32 sw_w 3 sw_l 0.5 rows 4}}
 }

@@ -1,26 +1,17 @@
 source [file join $root tests helpers.tcl]
 
 # HELPERS
-set cmpGuard [file join $root build netlist guard.spice]
+set cmpGuard [guardLeanNetlist cmp]
 
-# The guard at tt on ideal sources, armed, with 5 uA drawn out of ibias_det
-# and the pads at padp = d/2 and padn = -d/2.
+# The guard at tt on ideal sources, armed, with the bias block, trim_shift
+# and the replica as stand-ins (guardLeanNetlist), and the pads at
+# padp = d/2 and padn = -d/2.
 proc cmpDeck {title control} {
-    global env cmpGuard
-    set models [file join $env(PDK_ROOT) $env(PDK) libs.tech combined]
-    set deck [list "* $title" \
-        ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    foreach model {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet
-            models_resistors models_capacitors} {
-        lappend deck ".include [file join $models continuous $model.spice]"
-    }
-    lappend deck ".include [file join $models rescap res_typical__cap_typical.spice]" \
-        ".include $cmpGuard" \
-        "xguard padp padn 0 en 0 0 0 0 0 0 0 ibias_det pgood arm clear slow vddio vdd 0 guard" \
-        "vvddio vddio 0 3.3" "vvdd vdd 0 1.8" "ven en 0 1.8" "vpgood pgood 0 3.3" \
-        "varm arm 0 3.3" "vclear clear 0 3.3" "ibias ibias_det 0 5u" \
+    global cmpGuard
+    set deck [list "* $title" {*}[guardModelLines] ".include $cmpGuard" {*}[guardInstanceLines] \
+        "vvddio vddio 0 3.3" "vvdd vdd 0 1.8" "varm arm 0 3.3" "vclear clear 0 3.3" \
         "vdiff diff 0 0" "epadp padp 0 diff 0 0.5" "epadn padn 0 diff 0 -0.5" \
-        $control .end
+        $control .end]
     join $deck \n
 }
 

@@ -4,23 +4,12 @@ source [file join $root tests helpers.tcl]
 set detGuard [file join $root build netlist guard.spice]
 set detStandins [file join $root tests cases det_standins.spice]
 
-# The guard at tt on ideal sources, with 5 uA drawn out of ibias_det. The
-# case adds its pad sources.
+# The guard at tt on ideal sources, its detector bias from the bias block.
+# The case adds its pad sources.
 proc detDeck {title circuit lines control} {
-    global env
-    set models [file join $env(PDK_ROOT) $env(PDK) libs.tech combined]
-    set deck [list "* $title" \
-        ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    foreach model {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet
-            models_resistors models_capacitors} {
-        lappend deck ".include [file join $models continuous $model.spice]"
-    }
-    lappend deck ".include [file join $models rescap res_typical__cap_typical.spice]" \
-        ".include $circuit" \
-        "xguard padp padn 0 en 0 0 0 0 0 0 0 ibias_det pgood arm clear slow vddio vdd 0 guard" \
-        "vvddio vddio 0 3.3" "vvdd vdd 0 1.8" "ven en 0 1.8" \
-        "vpgood pgood 0 3.3" "varm arm 0 0" "vclear clear 0 0" "ibias ibias_det 0 5u" \
-        {*}$lines $control .end
+    set deck [list "* $title" {*}[guardModelLines] ".include $circuit" {*}[guardInstanceLines] \
+        "vvddio vddio 0 3.3" "vvdd vdd 0 1.8" "varm arm 0 0" "vclear clear 0 0" \
+        {*}$lines $control .end]
     join $deck \n
 }
 
@@ -58,6 +47,7 @@ set detDevices {
     inverter_nmos {xmn_skew_p nfet}
     inverter_pmos {xmp_skew_p pfet}
     cascode_bias {xmpc pfet}
+    bias_diode {xmpb pfet}
 }
 
 proc detDevice {device parameter} {
@@ -283,35 +273,40 @@ test det-capacitance-garbled-term {a node capacitance with a garbled term is not
 
 # STATIC CURRENT
 # At rest in J, np is low, so the padp pull-up carries twice the diode's
-# 5 uA (W=2 nf=2 against W=1) and mpc carries 0.42 of it. nn sits at vddio
-# and the padn pull-up is off, and the skewed inverters, level-downs,
+# current (W=2 nf=2 against W=1) and mpc carries 0.42 of it. nn sits at
+# vddio and the padn pull-up is off, and the skewed inverters, level-downs,
 # window, upper detectors and disarmed comparator draw nothing. The hand
-# sum has no channel-length modulation,
-# although each mirror output sits further from vddio than the diode (about
-# 3.2 V for the pull-up and 1.8 V for mpc, against 1.2 V), which adds
-# current in these L = 0.5 um devices. So the whole guard must be within
-# 40 % of the sum, and the case prints both branches.
+# sum has no channel-length modulation, although each mirror output sits
+# further from vddio than the diode (about 3.2 V for the pull-up and 1.8 V
+# for mpc, against 1.2 V), which adds current in these L = 0.5 um devices.
+# So the detector's three branches must be within 40 % of the sum. The
+# diode's current comes from the bias block, whose own supply current is
+# part of the guard's and is printed beside it.
 set detStaticControl [join [list .control "set num_threads=1" op \
     "let j_vddio_ua = -i(vvddio) * 1e6" "let j_vdd_ua = -i(vvdd) * 1e6" \
     "let j_pullup_ua = [detDevice pullup id] * 1e6" \
     "let j_vcasc_ua = [detDevice cascode_bias id] * 1e6" \
+    "let j_diode_ua = [detDevice bias_diode id] * 1e6" \
     {echo "j_vddio_ua = $&j_vddio_ua"} {echo "j_vdd_ua = $&j_vdd_ua"} \
     {echo "j_pullup_ua = $&j_pullup_ua"} {echo "j_vcasc_ua = $&j_vcasc_ua"} \
+    {echo "j_diode_ua = $&j_diode_ua"} \
     "alter vpadp dc=0" "alter vpadn dc=3.3" op \
     "let k_vddio_ua = -i(vvddio) * 1e6" "let k_vdd_ua = -i(vvdd) * 1e6" \
     {echo "k_vddio_ua = $&k_vddio_ua"} {echo "k_vdd_ua = $&k_vdd_ua"} .endc] \n]
 
-test det-static-current {whole guard at rest in J within 40 % of the hand sum, J and K reported} -body {
+test det-static-current {the detector's branches at rest in J within 40 % of the hand sum, the guard's J and K currents reported} -body {
     global detGuard detStaticControl
     set figures [detCleanRun static [detDeck {guard at rest in J and in K} $detGuard \
         {"vpadp padp 0 dc 3.3" "vpadn padn 0 dc 0"} $detStaticControl]]
     set j [expr {[detFigure $figures j_vddio_ua] + [detFigure $figures j_vdd_ua]}]
     set k [expr {[detFigure $figures k_vddio_ua] + [detFigure $figures k_vdd_ua]}]
-    set hand [expr {5 + 2 * 5 + 0.42 * 5}]
-    puts [format "det: static current in J %.2f uA (vddio %.3f, vdd %.3g), in K %.2f uA (vddio %.3f, vdd %.3g), hand sum %.2f uA" \
+    set diode [expr {abs([detFigure $figures j_diode_ua])}]
+    set branches [expr {$diode + abs([detFigure $figures j_pullup_ua]) + abs([detFigure $figures j_vcasc_ua])}]
+    set hand [expr {(1 + 2 + 0.42) * $diode}]
+    puts [format "det: static current of the guard in J %.2f uA (vddio %.3f, vdd %.3g), in K %.2f uA (vddio %.3f, vdd %.3g)" \
         $j [detFigure $figures j_vddio_ua] [detFigure $figures j_vdd_ua] \
-        $k [detFigure $figures k_vddio_ua] [detFigure $figures k_vdd_ua] $hand]
-    puts [format "det: in J the padp pull-up carries %.2f uA and mpc %.2f uA" \
-        [detFigure $figures j_pullup_ua] [detFigure $figures j_vcasc_ua]]
-    detAgrees $j $hand 0.4
+        $k [detFigure $figures k_vddio_ua] [detFigure $figures k_vdd_ua]]
+    puts [format "det: in J the diode carries %.2f uA, the padp pull-up %.2f uA and mpc %.2f uA, %.2f uA against a hand sum of %.2f uA" \
+        $diode [detFigure $figures j_pullup_ua] [detFigure $figures j_vcasc_ua] $branches $hand]
+    expr {$diode > 0 && [detAgrees $branches $hand 0.4]}
 } -result 1

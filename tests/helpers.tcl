@@ -136,3 +136,77 @@ proc countFigures {figures} {
     }
     return $count
 }
+
+# WHOLE-GUARD DECKS
+# Decks of the whole guard at tt on ideal sources. The guard runs at the
+# trim code that the search finds at tt (the trimcal bench's trim_frozen),
+# with en high and clk and cal low, so the RC replica is idle.
+set guardTrimCode 27
+
+# Models of the guard's devices at tt: the transistors, the bipolar and
+# passive devices, the corner file with the standard cells' hvt models,
+# and the kit's standard cells themselves.
+proc guardModelLines {} {
+    global env
+    set models [file join $env(PDK_ROOT) $env(PDK) libs.tech combined]
+    set lines [list ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    foreach model {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet
+            models_bjt models_diodes models_resistors models_capacitors} {
+        lappend lines ".include [file join $models continuous $model.spice]"
+    }
+    lappend lines ".include [file join $models corners tt.spice]" \
+        ".include [file join $models rescap res_typical__cap_typical.spice]" \
+        ".include [file join $env(PDK_ROOT) $env(PDK) libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]"
+    return $lines
+}
+
+# The guard with its pads on padp and padn, its supplies on vddio and vdd,
+# arm and clear on nets of those names, and en and trim driven
+proc guardInstanceLines {} {
+    global guardTrimCode
+    set bits {}
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        lappend bits [expr {($guardTrimCode >> $bit) & 1 ? "vdd" : "0"}]
+    }
+    list "xguard padp padn 0 vdd [join $bits] 0 arm clear slow vddio vdd 0 guard"
+}
+
+# The guard's schematic netlist with the bias block, trim_shift and the
+# replica replaced by tests/cases/guard_bias_standins.spice, written to
+# build/test/SUITE/guard_lean.spice. The replica's standard cells and the
+# strings cost most of a whole-guard transient, and the window and
+# comparator cases do not depend on them.
+proc guardLeanNetlist {suite} {
+    global root
+    set source [file join $root build netlist guard.spice]
+    if {![file exists $source]} {
+        error "no $source, it is made by make netlists"
+    }
+    set kept {}
+    set dropped {}
+    set inCell 0
+    foreach line [split [readText $source] \n] {
+        if {[regexp -nocase {^\.subckt\s+(bias|trim_shift|trimcal)\s} $line -> cell]} {
+            set inCell 1
+            lappend dropped $cell
+        }
+        if {$inCell} {
+            if {[regexp -nocase {^\.ends} $line]} {
+                set inCell 0
+            }
+            continue
+        }
+        lappend kept $line
+    }
+    if {[lsort $dropped] ne {bias trim_shift trimcal}} {
+        error "the guard netlist does not hold bias, trim_shift and trimcal once each: $dropped"
+    }
+    set folder [file join $root build test $suite]
+    file mkdir $folder
+    set path [file join $folder guard_lean.spice]
+    set channel [open $path w]
+    puts $channel [join $kept \n]
+    puts $channel ".include [file join $root tests cases guard_bias_standins.spice]"
+    close $channel
+    return $path
+}

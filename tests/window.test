@@ -1,7 +1,7 @@
 source [file join $root tests helpers.tcl]
 
 # HELPERS
-set windowGuard [file join $root build netlist guard.spice]
+set windowGuard [guardLeanNetlist window]
 set windowCases tests/cases/window
 set windowWaves [file join $root build test window waves]
 file delete -force $windowWaves
@@ -130,31 +130,23 @@ proc windowWave {name} {
 }
 
 # GUARD RUNS
-# The guard at tt on ideal sources, en at vdd, clk, cal and trim at 0 and
-# 5 uA drawn out of ibias_det. arm stays at 0 unless the case gives it a
-# source.
+# The guard at tt on ideal sources, with the bias block, trim_shift and the
+# replica as stand-ins (guardLeanNetlist). arm stays at 0 unless the case
+# gives it a source. A source on the pgood node overrides the stand-in, so
+# a case can hold it low.
 proc windowDeck {title stop sources {vectors {}}} {
-    global env windowGuard windowVectors
+    global windowGuard windowVectors
     if {$vectors eq {}} {
         set vectors $windowVectors
     }
-    set models [file join $env(PDK_ROOT) $env(PDK) libs.tech combined]
-    set deck [list "* $title" \
-        ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    foreach model {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet
-            models_resistors models_capacitors} {
-        lappend deck ".include [file join $models continuous $model.spice]"
-    }
-    lappend deck ".include [file join $models rescap res_typical__cap_typical.spice]" \
-        ".include $windowGuard" \
-        "xguard padp padn 0 en 0 0 0 0 0 0 0 ibias_det pgood arm clear slow vddio vdd 0 guard" \
-        "vvddio vddio 0 3.3" "vvdd vdd 0 1.8" "ven en 0 1.8" "ibias ibias_det 0 5u"
+    set deck [list "* $title" {*}[guardModelLines] ".include $windowGuard" {*}[guardInstanceLines] \
+        "vvddio vddio 0 3.3" "vvdd vdd 0 1.8"]
 
     # pgood is low and clear high for the first 5 ns, as after power-up,
     # so the latches start cleared
     set defaults {vpgood {pwl(0 0 5n 0 5.5n 3.3)} varm 0 vclear {pwl(0 3.3 5n 3.3 5.5n 0)}}
     dict for {name value} [dict merge $defaults $sources] {
-        set node [dict get {vpadp padp vpadn padn vpgood pgood varm arm vclear clear} $name]
+        set node [dict get {vpadp padp vpadn padn vpgood xguard.pgood varm arm vclear clear} $name]
         lappend deck "$name $node 0 $value"
     }
     lappend deck .control "set num_threads=1" "tran 20p ${stop}n 0 20p" \

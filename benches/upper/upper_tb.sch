@@ -4,18 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {xupper is a second copy of the upper block on its own supply source, so its current is read apart from the guard's.} -600 -400 0 0 0.3 0.3 {}
+T {xupper is a second copy of the upper block on its own supply source, so its current is read apart from the guard's.
+The guard is enabled at trim code 27 (the tt code), and the upper detectors take no bias.} -600 -400 0 0 0.3 0.3 {}
 C {guard.sym} 0 0 0 0 {name=xguard}
 C {lab_pin.sym} -90 -90 0 0 {name=l1 lab=padp}
 C {lab_pin.sym} -90 -70 0 0 {name=l2 lab=padn}
 C {lab_pin.sym} -90 -50 0 0 {name=l3 lab=0}
-C {lab_pin.sym} -90 -30 0 0 {name=l4 lab=0}
-C {lab_pin.sym} -90 -10 0 0 {name=l5 lab=0,0,0,0,0,0}
+C {lab_pin.sym} -90 -30 0 0 {name=l4 lab=vdd}
+C {lab_pin.sym} -90 -10 0 0 {name=l5 lab=0,vdd,vdd,0,vdd,vdd}
 C {lab_pin.sym} -90 10 0 0 {name=l6 lab=0}
-C {lab_pin.sym} -90 30 0 0 {name=l7 lab=ibias_det}
+C {lab_pin.sym} -90 30 0 0 {name=l7 lab=0}
 C {lab_pin.sym} -90 50 0 0 {name=l8 lab=vddio}
-C {lab_pin.sym} -90 70 0 0 {name=l9 lab=0}
-C {lab_pin.sym} -90 90 0 0 {name=l10 lab=vddio}
 C {lab_pin.sym} 90 -90 0 1 {name=l11 lab=slow}
 C {noconn.sym} 90 -90 0 0 {name=n1}
 C {lab_pin.sym} 90 -70 0 1 {name=l12 lab=vddio}
@@ -44,9 +43,6 @@ C {gnd.sym} -400 30 0 0 {name=l27 lab=0}
 C {vsource.sym} -300 0 0 0 {name=vpadn value="dc 0" savecurrent=false}
 C {lab_pin.sym} -300 -30 0 0 {name=l28 lab=padn}
 C {gnd.sym} -300 30 0 0 {name=l29 lab=0}
-C {isource.sym} -200 0 0 0 {name=ibias value="5u"}
-C {lab_pin.sym} -200 -30 0 0 {name=l30 lab=ibias_det}
-C {gnd.sym} -200 30 0 0 {name=l31 lab=0}
 C {vsource.sym} -600 200 0 0 {name=vupper value="\{vddio\}" savecurrent=false}
 C {lab_pin.sym} -600 170 0 0 {name=l32 lab=vddio_upper}
 C {gnd.sym} -600 230 0 0 {name=l33 lab=0}

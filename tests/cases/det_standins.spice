@@ -1,9 +1,7 @@
 * The ratioed node of the guard as a ramp from np_low to np_high at np_slope
-* V/ns, starting at 12 ns. ibias_det is given a DC path, because the deck's
-* bias source would otherwise leave it floating.
+* V/ns, starting at 12 ns.
 
-.subckt guard padp padn clk en trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] cal ibias_det pgood arm clear slow vddio vdd vss
-rbias ibias_det vss 100k
+.subckt guard padp padn clk en trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] cal arm clear slow vddio vdd vss
 xdet vss det_standin
 .ends
 

@@ -21,10 +21,12 @@
 * vddio. end_latch is set by the same product with a time constant of
 * end_set_time and cleared by clear high or pgood low with one of
 * end_clear_time. cmp_ready settles in 0.1 ns.
-* The supply current is set by the resistors alone: rio and rcore to
-* ground, rpad from vddio to padn, and rbias carrying the bench's bias.
+* pgood follows vddio. The supply current is set by the resistors alone:
+* rio and rcore to ground and rpad from vddio to padn.
 
-.subckt guard padp padn clk en trim5 trim4 trim3 trim2 trim1 trim0 cal ibias_det pgood arm clear slow vddio vdd vss
+.subckt guard padp padn clk en trim5 trim4 trim3 trim2 trim1 trim0 cal arm clear slow vddio vdd vss
+
+bpgood pgood vss v = v(vddio, vss)
 
 * DETECTORS
 bdp dp vss v = v(vddio, vss) * 0.5 * (1 + tanh((v(padp, vss) + {cross_p} * v(padn, vss) - {trip_p}) / 0.01))
@@ -100,7 +102,6 @@ bend_latch end_latch vss v = v(vddio, vss) * v(ended, vss)
 rio vddio vss {r_io}
 rcore vdd vss {r_core}
 rpad vddio padn {r_pad}
-rbias vddio ibias_det 100k
 rslow slow vss 1meg
 cpadp padp vss {c_padp}
 .ends

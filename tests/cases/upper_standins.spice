@@ -7,9 +7,8 @@
 * as fractions of vddio. The block draws i_se0 from vddio, plus i_padp and
 * i_padn as the pads reach 3.3 V.
 
-.subckt guard padp padn clk en trim5 trim4 trim3 trim2 trim1 trim0 cal ibias_det pgood arm clear slow vddio vdd vss
+.subckt guard padp padn clk en trim5 trim4 trim3 trim2 trim1 trim0 cal arm clear slow vddio vdd vss
 xupper padp padn high_p high_n driven vddio vss upper
-rbias vddio ibias_det 100k
 rslow slow vss 1meg
 .ends
 
