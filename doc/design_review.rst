@@ -3,7 +3,7 @@ Design review
 
 Letkick watches both pads of a full-speed pair and answers the two single-ended edges of the EOP with a shaped, current-limited charge. Scenario 1 (J to SE0) injects into both pads, and scenario 2 (SE0 to J) drains padp and injects into padn. This note keeps every fault found against that design, the rule that closes it, and the check that holds it.
 
-The nine primitive generators (doc/library.md), the system testbench with its disabled reference, and the guard's detector, upper detector, window and comparator blocks in the top schematic exist (doc/guard.md). Most checks named here are still to come. Each of those stands in the pending list under the key given in the last column, and a row leaves that list only when its check has run and passed.
+The nine primitive generators (doc/library.md), the system testbench with its disabled reference, and the guard's detector, upper detector, window, comparator and bias blocks, the trim code's level shifters and the RC replica in the top schematic exist (doc/guard.md). Most checks named here are still to come. Each of those stands in the pending list under the key given in the last column, and a row leaves that list only when its check has run and passed.
 
 Findings of the design review
 -----------------------------
@@ -43,7 +43,7 @@ The twelve findings of "Design review of the Letkick plan" were all fixed in the
      - A delta-VBE current alone runs from 0.70 of its tt value at ss_cold_low to 1.47 at ff_hot_high. Sized for the padn cut at ss_cold_low, the padn source leg would give about 17 mA at ff_hot_high in scenario 1, more than the 15 mA that the calibration found worse than no guard.
      - high
      - A VBE/R term is added to the delta-VBE/R term for a current nearly flat over temperature, and its resistor is trimmed by the same code as the RC. The padn source leg gets two limiter levels, about 5 mA for scenario 1 and about 10 mA while armed.
-     - Not yet. undershoot_cut at ff_hot_high with 4 ns edges and the printed leg.peak_ma, Release 2. Of the parts of the reference, the trimmed string meets trim_span of the primitives specification (82.0% at worst, doc/library.md, commit c3fbdc1), and the pnp cell meets delta_vbe (2.42% at worst, at ff_hot_high, doc/library.md, commit 65d6b60).
+     - In part. The bias block adds the VBE/R term, and its strings take the RC's code from the trim search. Its testbench prints the detector current at the three CI corners and the four crossings (bias.idet_ua, doc/guard.md, Bias block), and tests/bias.test holds the delta-VBE term against a hand calculation. The leg currents wait for undershoot_cut at ff_hot_high with 4 ns edges and the printed leg.peak_ma, Release 2. The trimmed string meets trim_span of the primitives specification (82.0% at worst, doc/library.md, commit c3fbdc1), and the pnp cell meets delta_vbe (2.42% at worst, at ff_hot_high, doc/library.md, commit 65d6b60).
    * - 6
      - At ss_cold_low with 4 ns edges the padn minimum falls inside the padp edge. Comparator slew, the level-down, the FSM gates and the shift back to 3.3 V took about 5 ns, so the ramp began after the minimum. Even an ideal source started at the edge reached only a 36% cut.
      - high
@@ -73,7 +73,7 @@ The twelve findings of "Design review of the Letkick plan" were all fixed in the
      - With vddio up before vdd the cross-coupled level shifters wake in an unknown state and a source leg can come up on. Dropping en during a fire stopped the bias and cut a 10 mA leg in about 1 ns, which kicked padn by about 1.3 V.
      - medium
      - A power-good hold in the vddio domain keeps every leg off and the level shifters defined until both supplies are up. en acts only in idle, and a fire in progress is released over its RC before the bias stops.
-     - Not yet. powerup_quiet and enable_drop on the modes testbench, Release 2 (guard:spec:powerup_quiet, guard:spec:enable_drop).
+     - In part. The bias block's power-good hold stays low until both supplies are up and the reference has settled, in either order, and the level shifters of the en input, the trim code and the replica are held low while vdd is absent (bias.startup_err_pct and bias.pg_vdd_v, doc/guard.md, Bias block). powerup_quiet and enable_drop wait for the modes testbench, Release 2 (guard:spec:powerup_quiet, guard:spec:enable_drop).
    * - 12
      - At 4 ns the deepest disabled undershoot is the scenario-2 padn one (-1.02 V). A single cut taken over both edges therefore let a scenario-1 cut of 8% pass.
      - medium
@@ -108,7 +108,7 @@ Cases of the second review
      - trim[5:0] is an input, and nothing in the guard times its RC against clk or reports it, so a real part has no way to find its code. The rcwin testbench finds the code from a fixed fire pulse and an internal leg current, neither of which a user can reach, so rc_window passes while silicon runs at 0.74 to 1.35 of the nominal RC. The hold can then shrink to about 15 ns, ahead of the 18 ns overshoot peak, and the bias current trimmed by the same code is off too.
      - high
      - The trim code is chosen from what the guard itself reports. A replica of the trimmed RC is timed against clk and its result is brought out on an output port. The rcwin search reads only that port.
-     - Not yet. A replica beside the trim string, the new port, and the rcwin testbench, Release 2 (plan:case:trim_readout).
+     - In part. The RC replica (cells/trimcal.sch) is timed against clk and reports on the port slow, and the project's trim search reads slow alone (benches/trimcal/search.control). The search finds a code at each CI corner within 2% of the target time constant (trimcal.err_pct, doc/guard.md, RC replica), and the cases trim_readout-deck and trim_readout-static of tests/search.test show that it reads nothing but slow. The rcwin testbench waits for the legs, Release 2 (plan:bench:rcwin).
    * - 4
      - The synchroniser delays the SE0 of a one-bit EOP but does not shorten it. About 82 ns is 3.9 clock periods, so the counter still collects three SE0 samples and start rises 83 to 104 ns after SE0 began, with padp already rising or in J. The comparator wakes with padp far above padn and fires, draining padp and feeding padn during J. The pads are pulled inward, so dribble_no_harm does not see it.
      - medium
@@ -123,7 +123,7 @@ Cases of the second review
      - Only en low resets the FSM, and the modes testbench keeps en high through power-up. The power-good hold keeps the legs off but leaves the FSM, counter, synchronisers and end latch as they wake, and the armed state is a valid state that recovery keeps. A part that wakes armed with the bus in J fires both 10 mA legs when power-good lets go. ngspice wakes the flops the same way on every run, so powerup_quiet can pass.
      - medium
      - Power-good resets the FSM, counter, synchronisers and end latch, and the legs are freed only once that reset is done. The modes testbench starts the flops in the armed state.
-     - Not yet. fsm and bias blocks and the modes testbench, Release 2 (plan:case:powerup_reset).
+     - In part. The bias block holds pgood low until both supplies are up and the reference has settled, and pgood low clears the comparator's latches and the window's. The FSM's reset comes with the fsm block, and the armed start with the modes testbench, Release 2 (plan:case:powerup_reset).
 
 Findings of the third review
 ----------------------------
@@ -168,7 +168,7 @@ The third review of "Design review of the Letkick plan" read the move of the win
      - Power-up was tested only with the bus in J, where the window cannot fire, and the window's hold-off latch and memory of a driven J or K were outside the power-good reset.
      - low
      - Power-good clears the latch and the memory. The modes testbench powers up in both orders with the pads in SE0 and raises en in SE0.
-     - In part. The window takes pgood, and pgood low clears its latch and memory and blocks a fire (tests/window.test). The power-up runs wait for the bias block and the modes testbench, Release 2 (plan:case:powerup_in_se0, guard:spec:powerup_quiet).
+     - In part. The window takes pgood from the bias block, and pgood low clears its latch and memory and blocks a fire (tests/window.test). The bias testbench powers the block up in both orders. The power-up of the whole guard with the pads in SE0 waits for the modes testbench, Release 2 (plan:case:powerup_in_se0, guard:spec:powerup_quiet).
 
 Findings of our own runs
 ------------------------
@@ -189,3 +189,18 @@ Faults that our runs found in the testbenches rather than in the plan. Each has 
      - medium
      - arm and clear come from the Norton equivalent of the same 1 kohm source, whose PWL sources carry no current (doc/bench.md, Stops of the guard's eop transient).
      - tests/channel.test runs the 6 nH case at tt with 20 ns edges to its end, and tests/system.test holds the Norton form of both outputs. `make survey` runs all 30 cases outside CI, and all ended after the mend.
+   * - R2
+     - In the first draft of the trim code's level shifters each set leg had an NMOS in series, gated by vdd_ok. With those shifters driving the bias strings, every point of a 101-point DC sweep of the bias block and trim_shift at ff_hot_high fell back to gmin stepping under signoff's hsa mode (a scratch deck, not kept). Without the series NMOS no point did, and the whole guard's DC sweeps in the eop deck need it far less often.
+     - low
+     - The shifters of trim_shift and trimcal hold their outputs low through their force NMOS alone.
+     - The eop deck's DC sweeps at the CI corners in CI, whose times doc/ci.md gives.
+   * - R3
+     - In the bias testbench's vddio-first start-up, vdd_ok rose 0.62 us into the vddio ramp with vdd at 0 V, because the vdd detector's weak pull-up lagged the ramp. That would release the level shifters' hold while vdd is absent.
+     - medium
+     - A PMOS capacitor from the detector node to vddio makes the node follow the ramp.
+     - bias.pg_vdd_v, which stops the run when vdd_ok rises before vdd does, at the three CI corners in CI.
+   * - R4
+     - The trim bits of the system testbench's guard fill came from voltage sources that fed only gates. At tt with 20 ns edges the eop transient stopped at 236.7 ns (timestep too small on the branch of the bit-5 source), the same stop as R1.
+     - medium
+     - Each bit comes from the Norton form, a current source into 1 kohm, as arm and clear do.
+     - The eop and jk decks at the CI corners, and tests/channel.test, in CI.

@@ -18,7 +18,7 @@ The guard is built from a library of Magic primitives. Each generator in lib/ is
 
 The system testbench (benches/system/) reproduces the choke's kick at the pads with no guard. It holds the far-end TX, the traces, the connector, the choke and the RX of the plan, and a slot at the pads that takes either nothing or a stand-in of the pad-facing leg devices held off. doc/bench.md has its disabled figures at the three CI corners.
 
-The guard's top schematic (cells/guard.sch) holds the detector, upper detector, window and comparator blocks so far, and signoff/guard.toml judges it against the locked guard specification on its schematic. doc/guard.md has its design and figures. signoff/pending lists every item still open.
+The guard's top schematic (cells/guard.sch) holds the detector, upper detector, window, comparator and bias blocks, the trim code's level shifters and the RC replica so far, and signoff/guard.toml judges it against the locked guard specification on its schematic. The trim search that sets the code from the replica's slow port is benches/trimcal/search.control, which every testbench that needs a trimmed guard includes. doc/guard.md has its design and figures. signoff/pending lists every item still open.
 
 ## Use
 
@@ -27,6 +27,7 @@ The guard's top schematic (cells/guard.sch) holds the detector, upper detector, 
     make bench     # the disabled testbench at the three CI corners, both rise times and three TX resistances
     make plots     # pad waveforms for doc/bench.md (needs rsvg-convert from Debian's librsvg2-bin)
     make trim-plot # resistance against code of both trim strings at the three corners, for doc/library.md (needs rsvg-convert)
+    make pvt       # signoff/guard_pvt.toml at every corner of the PVT limits, outside CI (many CPU hours)
 
 Everything is built into build/. Figures of the library and the run that made each are in doc/library.md, the testbench's in doc/bench.md, the guard's in doc/guard.md, and CI times in doc/ci.md.
 

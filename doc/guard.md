@@ -1,19 +1,22 @@
 # Guard
 
-The guard's top schematic is cells/guard.sch. It holds the detector block (cells/det.sch), the upper detectors (cells/upper.sch), the scenario-1 window (cells/window.sch) and the scenario-2 comparator (cells/cmp.sch) so far, and grows block by block through Release 2. Every port of the plan is on the top already. The pins of blocks that are not built yet are left open in the top cell, and the testbench drives the four inputs that later blocks will drive.
+The guard's top schematic is cells/guard.sch. It holds the detector block (cells/det.sch), the upper detectors (cells/upper.sch), the scenario-1 window (cells/window.sch), the scenario-2 comparator (cells/cmp.sch), the bias block (cells/bias.sch), the trim code's level shifters (cells/trim_shift.sch) and the RC replica (cells/trimcal.sch) so far, and grows block by block through Release 2. Every port of the plan is on the top. The testbench drives arm and clear, which the FSM will drive, and clk drives only the replica until the FSM is in.
 
 | Port | Direction | Domain | Now |
 | --- | --- | --- | --- |
 | padp, padn | inout | pad | detector gates |
 | vddio, vdd, vss | supply | 3.3 V, 1.8 V, ground | |
-| clk, en, trim[5:0], cal | input | 1.8 V | open, wait for the FSM, the bias block and the RC replica |
-| slow | output | 1.8 V | open, waits for the RC replica |
-| ibias_det | input | 3.3 V | pull-up bias, a current drawn out of the detector's diode (5 uA in every testbench) until the bias block drives it |
-| pgood | input | 3.3 V | power-good, low resets the window and the comparator's latches, held high by the testbench until the bias block drives it |
+| clk | input | 1.8 V | the RC replica's clock |
+| en | input | 1.8 V | turns the bias block on, and with it the detectors and the power-good hold |
+| trim[5:0] | input | 1.8 V | trim code of the bias strings and of the replica |
+| cal | input | 1.8 V | runs the replica |
+| slow | output | 1.8 V | the replica's verdict |
 | arm | input | 3.3 V | powers the comparator at full bias, driven by the testbench with the FSM's timing until the FSM and its level shifter drive it |
 | clear | input | 3.3 V | clears the comparator's end latch, driven by the testbench as the FSM would |
 
-The fire signals are the nets fire1 (scenario 1) and fire2 (scenario 2), labelled in the top cell. So are the level-down copies of the detector outputs for the FSM (lowp, lown), the upper detector outputs (high_p, high_n, driven), the comparator's own output and ready state (cmp_out, cmp_ready) and its end latch (end_latch).
+The fire signals are the nets fire1 (scenario 1) and fire2 (scenario 2), labelled in the top cell. So are the level-down copies of the detector outputs for the FSM (lowp, lown), the upper detector outputs (high_p, high_n, driven), the comparator's own output and ready state (cmp_out, cmp_ready), its end latch (end_latch), the detector bias (ibias_det), the power-good hold and its level-down copy (pgood, pgood_lv), the vdd detector's output (vdd_ok) and the level-shifted trim code (tio[5:0]).
+
+Until the legs are in, the system testbench's whole-guard decks and the test decks of the whole guard run at trim code 27, the code that the search finds at tt. The bias current then follows the strings' corner (about +26% and -22% of RC at ss_cold_low and ff_hot_high), where a searched code would follow the MIM.
 
 ## Detector block
 
@@ -97,6 +100,187 @@ The fire path is an inverter skewed to switch low (N 3, P 0.42) after cmp_out an
 - The end latch is set by fire2 and cleared by clear or by pgood low.
 
 A square-law estimate gives the skew from the unit ratio. At the trip each side carries half the tail, so Vov = sqrt(I_tail / (beta n)) for n units, and the skew is the difference of the two overdrives. tests/cmp.test takes the tail current and beta of one padn unit (gm squared over twice its drain current) from an operating point at the trip at tt. In the CI run at commit 5f0af15 it gave 91.4 mV by hand against 96.8 mV simulated (118.1 uA of tail, beta 0.303 mA/V2), within the 30% allowed.
+
+## Bias block
+
+The bias block (cells/bias.sch) sinks the detector's bias current out of ibias_det and gives the guard its power-good hold. Its reference adds a VBE/R term to a delta-VBE/R term, so the current is nearly flat over temperature, and every resistor of the reference is a trim string set by the same code as the RC replica. Once the search has set that code at a corner's own conditions, each string holds a fixed multiple of the time constant over the MIM capacitance, so the current follows the MIM and no longer the res_high_po corner.
+
+| Port | Direction | Domain | Function |
+| --- | --- | --- | --- |
+| en | input | 1.8 V | turns the reference on, through a level shifter held low while vdd is absent |
+| tio[5:0] | input | 3.3 V | trim code from trim_shift |
+| ibias_det | inout | 3.3 V | current drawn out of the detector's bias diode |
+| pgood | output | 3.3 V | power-good, high once both supplies are up and the reference has settled, low while en is low |
+| pgood_lv | output | 1.8 V | level-down copy of pgood, the replica's reset |
+| vdd_ok | output | 3.3 V | high while vdd is up, holds the level shifters of trim_shift and trimcal |
+| vddio, vdd, vss | supply | | |
+
+### Reference
+
+The core is a self-biased loop with a 1:1 PMOS mirror (mpa, mpb) and an NMOS pair (mna diode-connected, mnb) whose sources are the nodes na and nb. na holds the unit emitter of pnp_bias_large and a string R2a to vss. nb holds R1 in series with the 24-unit emitter group and a second string R2b to vss. With equal currents in both branches the pair holds na and nb together, so R1 carries delta-VBE over R1 and each R2 carries VBE over R2. mnb is 1.25 times as wide as mna. That puts nb about 15 mV above na at tt, which adds to the delta-VBE term. It also means that with both PNPs off, where both nodes are only resistors, the loop gain is above one and the current grows until the PNPs conduct, so the loop has no resting state below its operating point other than zero. A weak pull-up (two W = 0.42, L = 20 PMOS in series) lifts su while vbn is low, and su pulls vbp down through mnk until the loop runs.
+
+| Part | Cell or device | Size |
+| --- | --- | --- |
+| PNP pair | pnp_bias_large | 1 unit against 24 |
+| R1 | bias_r1, a trim string of res_high_po 1.41 x 3.5 units, switch unit W = 6 | 32 + code units |
+| R2a, R2b | bias_r2, a trim string of res_high_po 0.69 x 13 units, switch unit W = 1.5 | 32 + code units |
+| mpa, mpb | pfet_g5v0d10v5 | W = 4, L = 10, 2 each |
+| mna, mnb | nfet_g5v0d10v5 | W = 1, L = 8, 20 and 25 |
+| start-up | mpe, mpu1, mpu2, mnu, mnud, mnk | W = 0.42 to 1, L = 0.5 to 20 |
+| off switches | mpoff on vbp, mnoff on vbn | W = 0.42, L = 0.5 |
+
+The strings have the fixed head of 32 units of the replica's string, so all four follow the same law in the code. R2 is about 6.2 times R1, which makes the trimmed current flat over temperature within the figures below. A string needs its b end at a rail for full gate drive on its switches. R1's b end sits at the group's emitter, about 0.4 to 0.75 V above vss, which still leaves its switches 2.2 V or more of drive, and its unit switch is four times as wide as the library's small example to keep the switches' share of R1 under 1%.
+
+The output is a PMOS copy of the core current, 1.5 times the branch current (mps), into the reference column of bias_sink, a cascoded NMOS mirror of the cascode mirror generator (ratio 1, W = 4, L = 4 with cascodes of L = 2), whose output sinks ibias_det. Its cascode gate comes from a diode-connected NMOS (mnc, W = 0.5, L = 8) fed by a half-branch copy (mpc).
+
+### Power-good hold
+
+pgood rises once a raw condition has held for a delay, and falls as soon as the raw condition fails.
+
+- The raw condition is the AND of en (level-shifted), vdd_ok and supply_ok.
+- vdd_ok comes from mnv, an NMOS with its gate on vdd, against three W = 0.42, L = 20 PMOS in series from vddio, so it turns on near the NMOS threshold. mcvx, a PMOS capacitor from the detector node to vddio, makes that node follow a vddio ramp. Without it the weak pull-up lagged the ramp and vdd_ok read high with vdd absent.
+- supply_ok compares a half-current copy of the core's diode branch, whose source sits about 0.3 V higher (rd, 130 um of res_high_po 0.35, over its own PNP), with a fixed fraction of the core current. The copy's PMOS leaves saturation before the core's mpa does, so supply_ok falls before the core runs short of headroom.
+- The delay is a MOS capacitor (W = L = 8) charged by a copy of the core current of about 0.2 uA and discharged at once while the raw condition is false. It lasts about 0.8 us at tt and covers the reference's settling.
+
+The en level shifter and those of trim_shift and trimcal are held low by vdd_ok, so they are defined while vdd is absent. en low switches the core off (vbp to vddio, vbn to vss) and cuts the start-up's pull-up, so the block draws only the vdd detector's current and leakage. A bias-off request from the legs comes with the legs.
+
+Below its knee the reference can sit in a low-current state. In a DC sweep of vddio upwards at ss_cold_low it stayed there from about 2.35 V to 2.45 V, at about 40% of its current, with supply_ok reading high, because every copy of the current is scaled down with it. At 2.5 V the core takes its proper state, supply_ok falls and the delay starts again, and pgood stays high from about 2.7 V upwards (bias.pg_vddio_v). In a ramp slower than the delay pgood can therefore rise for a while at about 2.4 V at ss_cold_low, 0.5 V below the lowest vddio of the specification. The 1 us ramps of the testbench do not show it.
+
+### Testbench
+
+The testbench (benches/bias/) holds trim_shift, bias and trimcal, with the detector's bias diode as the load on ibias_det through an ammeter. trim[5:0], en and cal follow vdd, as vdd-domain inputs would. The trim search (benches/trimcal/search.control) first sets the code from slow, then the deck measures at that code.
+
+| Figure | Definition |
+| --- | --- |
+| bias.trim_code | code found by the search |
+| bias.idet_ua | current drawn out of the detector diode, en high |
+| bias.idet_frozen_ua | the same at the code frozen at its tt value (`.param trim_frozen`) |
+| bias.i_en_ua, bias.i_dis_ua | vddio and vdd current of the testbench with en high and with en low, the detector diode's current included |
+| bias.pg_vddio_v | lowest vddio above which pgood stays within 10% of vddio, in a DC sweep up from 1.5 V with vdd up |
+| bias.sweep_err_pct | the current at the top of that sweep against the operating point, which shows a low state left at the corner's vddio |
+| bias.pg_vdd_v | vdd at which vdd_ok rises in the run that ramps vddio first |
+| bias.startup_err_pct | the current when pgood rises through half of vddio against its value at the end of the run, vddio first and then vdd first, each supply ramped over 1 us and the second 1.9 us after the first |
+| bias.pgood_us | time of that rise in each run |
+
+The deck stops with an error when pgood is not high with en high or not low with en low, when it rises more than once or never in a start-up run, when it is not high at the top of the sweep, when vdd_ok never rises, or when the current cannot be read or is under 0.1 uA. tests/bias.test runs the deck on stand-ins with known answers, the greatest of two short regions in both orders, each limit just inside and just outside, and missing or garbled inputs.
+
+## RC replica
+
+The replica (cells/trimcal.sch) copies the trimmed RC of the legs and times it against clk, so that the trim code can be chosen from the slow port alone. Its node rc is precharged to vddio by a PMOS, released at a clk edge, and left to decay through the time-base string (cells/rc_string.sch, a on rc, b on vss, code tio[5:0]) into both groups of mim_array_small. The string has a fixed head of 32 units, as the bias block's strings do, so code c gives about 32 + c units plus the switches of the shorted bits. Exactly two clk periods after the release a StrongARM latch compares rc with vddio/2, and slow is high when rc is still above it, which means the RC is too long. The target time constant is therefore 2 Tclk / ln 2, which is 60.11 ns at 48 MHz.
+
+The trim code enters the 3.3 V domain through cells/trim_shift.sch, six level shifters of the form used in the trim testbench. While vdd_ok is low an NMOS on each output (mn_force) holds it low, so the outputs are known while vdd is absent and no shifter draws current. The bias block and the replica both take tio[5:0]. The replica's own three shifters (run, sample and pre) take the same vdd_ok in the same way, so while vdd is absent run_io, sample_io and pre_io are held low. The precharge PMOS and the divider switch are then off and the latch is held in reset.
+
+| Port | Direction | Domain | Function |
+| --- | --- | --- | --- |
+| clk | input | 1.8 V | 48 MHz clock |
+| cal | input | 1.8 V | runs the replica while high |
+| rst_b | input | 1.8 V | low resets the sequence and clears slow, driven by the bias block's power-good level-down copy |
+| tio[5:0] | input | 3.3 V | trim code from trim_shift |
+| vdd_ok | input | 3.3 V | high once vdd is up (the bias block's vdd detector), and low holds the internal level shifters' outputs low |
+| slow | output | 1.8 V | verdict of the last comparison, held until the next one |
+| vddio, vdd, vss | supply | | |
+
+### Sequence
+
+cal passes a two-flop synchroniser whose flops are reset by cal low or rst_b low, so run falls at once when cal falls and rises on the second clk edge after cal rises. Every later flop but trail1 is held reset while run is low. pre (precharge) is set on the first clk edge after run, and two flops, trail0 and trail1, carry pre inverted one and two periods late. pre is cleared once trail0 is high, and sample is set when trail0 is high, trail1 low and pre low, which happens once. pre and sample come from flops clocked by the same edge and reach the 3.3 V domain through equal level shifters, each followed by one inverter, so the release and the strobe lag their clk edges by nearly the same time.
+
+| Rising clk edge after run | pre | trail0 | trail1 | sample | Event |
+| --- | --- | --- | --- | --- | --- |
+| 1st | 1 | 1 | 0 | 0 | precharge on |
+| 2nd | 0 | 0 | 1 | 0 | release |
+| 3rd | 0 | 1 | 0 | 0 | |
+| 4th | 0 | 1 | 1 | 1 | strobe rises, the latch decides and slow takes its verdict |
+| 5th | 0 | 1 | 1 | 0 | strobe falls and the latch is reset |
+
+The flops then keep their state while cal is high, so there is one comparison for each rising edge of cal. slow is an SR latch on the two outputs of the StrongARM latch (verdict and verdict_ref, through the level-down inverters). It follows a decision, holds while the latch is reset and is cleared only by rst_b. In the testbench, where cal rises at 2 ns, the latch decided 0.4 to 1.0 ns after the strobe, at about 116 ns.
+
+The strobe lasts one period on purpose. With the strobe held high the latch keeps a slow decision only while rc holds its input NMOS on. In a scratch run at ff_hot_high with the strobe held (not kept), out_rc rose slowly once rc had decayed to 0 V and the latch flipped between 20 and 100 us, which the SR latch would have followed.
+
+While cal is low, run is low, the precharge PMOS and the divider switch are off and the latch is held in reset, so rc and the string sit at vss and the block draws only leakage. slow keeps its last verdict.
+
+### Devices
+
+| Device | Role | Type | W (um) | L (um) |
+| --- | --- | --- | --- | --- |
+| mp_pre | precharge of rc | pfet_g5v0d10v5 | 4 | 0.5 |
+| xstring | time-base string, head 32, 13 dummies | res_high_po 1.41 x 8 units, nfet_g5v0d10v5 unit switches W = 3, L = 0.5 | | |
+| xcap | both groups of mim_array_small on rc | cap_mim_m3_1, 8 units of 5 x 5 | | |
+| mp_divider | divider switch, on while run is high | pfet_g5v0d10v5 | 8 | 0.5 |
+| RT, RB | divider to vddio/2, 16 units on each side | res_high_po 1.41 x 8 | | |
+| mn_ref_cap | MOS capacitor on ref | nfet_g5v0d10v5 | 10 | 16 |
+| mn_tail | latch tail, gate on strobe | nfet_g5v0d10v5 | 4 | 0.5 |
+| mn_in_rc, mn_in_ref | latch input pair | nfet_g5v0d10v5 | 2 | 0.5 |
+| mn_latch_rc, mn_latch_ref | latch NMOS | nfet_g5v0d10v5 | 2 | 0.5 |
+| mp_latch_rc, mp_latch_ref | latch PMOS | pfet_g5v0d10v5 | 2 | 0.5 |
+| mp_reset_* | reset of the outputs and the input drains | pfet_g5v0d10v5 | 1 | 0.5 |
+| mp_release, mn_release | inverter to the precharge gate | pfet / nfet_g5v0d10v5 | 2 / 1 | 0.5 |
+| mp_strobe, mn_strobe | inverter to the latch clock | pfet / nfet_g5v0d10v5 | 4 / 2 | 0.5 |
+| mp_up_*, mn_up_* | three level shifters (run, sample, pre) | pfet / nfet_01v8 inverter, pfet_g5v0d10v5 pair over nfet_g5v0d10v5 | 2 / 1, 1 / 4 | 0.15, 0.5 |
+| mn_force | pulls run_io, sample_io and pre_io low while vdd_ok is low | nfet_g5v0d10v5 | 1 | 0.5 |
+| mp_ok, mn_ok | inverter from vdd_ok to vdd_ok_b | pfet / nfet_g5v0d10v5 | 2 / 1 | 0.5 |
+| mp_down_*, mn_down_* | level-down inverters on vdd to verdict and verdict_ref | pfet / nfet_g5v0d10v5 | 0.84 / 0.42 | 0.5 |
+
+The logic is sky130_fd_sc_hd cells instanced from the PDK. signoff takes their subcircuits from the PDK's hd netlists itself when it builds the replica's netlist, so neither the configuration nor the deck includes them. The transistor counts below are those of the PDK's hd netlist (libs.ref/sky130_fd_sc_hd/spice).
+
+| Group | Cells | Transistors |
+| --- | --- | --- |
+| synchroniser | and2_1, 2 dfrtp_1 | 62 |
+| sequence | 3 dfrtp_1 (pre, trail0, sample), dfxtp_1 (trail1), inv_1, nor2_1, nor3b_1 | 122 |
+| verdict | nor3b_1, nor2_1 (SR latch) | 12 |
+| total | 12 cells | 196 |
+
+trail1 has no reset. The first clk edge after cal rises clears it, two edges before pre first samples it. With clk held low it keeps whatever state the operating point gives it, which reaches only flops held in reset.
+
+mn_ref_cap gives ref about as much capacitance as rc carries. In a scratch run without it and with inputs of W = 4 (not kept), the latch's kickback pulled the divider node down by about 60 mV at the strobe while rc hardly moved, and at tt the search settled at code 10 with a 49.6 ns time constant.
+
+Every device on vddio or on a 3.3 V signal is g5v0d10v5. The core inverters of the shifters and the hd cells see only vdd-domain nets.
+
+### Testbench
+
+The testbench (benches/trimcal/) holds trim_shift and trimcal. It drives trim[5:0] at vdd from `.param trim_code`, the vdd_ok of both blocks from one source at vddio, rst_b from a source at vdd, clk at 48 MHz and cal high from 2 ns. Its first control block hands `tran 200p 130n` and v(slow) to the project's trim search (benches/trimcal/search.control). At the code found, and then at the code frozen at its tt value (`.param trim_frozen=27`), the deck runs 225 ns and reads the time constant from the decay itself, as the time between rc crossing v0 e^-0.5 and v0 e^-1.5, where v0 is rc 1 ns before the precharge gate rises through vddio/2. The deck stops with an error if the precharge gate falls a second time while cal is high.
+
+| Figure | Definition |
+| --- | --- |
+| trimcal.trim_code | code found by the search |
+| trimcal.tau_ns, trimcal.err_pct | time constant at that code, and 100 (tau / 60.11 ns - 1) |
+| trimcal.tau_frozen_ns, trimcal.err_frozen_pct | the same at trim_frozen |
+| trimcal.idle_vdd_na, trimcal.idle_vddio_na | supply currents at the operating point before cal rises |
+
+The figures below come from `signoff sim signoff/guard.toml trimcal --corner tt`, and the same with `--corner ss_cold_low` and `--corner ff_hot_high`, on the schematic, run on the working tree of this issue before commit. Each run took 19 to 22 s on one core, and `signoff sim signoff/guard.toml trimcal`, which runs all three, gave the same figures.
+
+| Corner | trim_code | tau_ns | err_pct | tau_frozen_ns | err_frozen_pct | idle vdd / vddio (nA) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 27 | 59.713 | -0.66 | 59.713 | -0.66 | 1.94 / 0.21 |
+| ss_cold_low | 16 | 60.269 | 0.26 | 75.896 | 26.26 | 0.18 / 0.11 |
+| ff_hot_high | 44 | 59.031 | -1.80 | 46.547 | -22.57 | 1144 / 27.9 |
+
+The search keeps the largest code whose verdict is low, so the found time constant normally lies up to one code below the target. A code moves it by about 1 ns at tt. A decay read between v0 e^-0.1 and v0 e^-0.6, before the strobe, gave the same time constant to within 0.2% at all three corners in scratch runs at the found codes (not kept), so the strobe's kickback does not disturb the figure. In scratch runs of the sequence above at the found codes (not kept) the release lagged its clk edge by 0.39 to 0.73 ns and the strobe by 0.42 to 0.78 ns, so the strobe came 41.68 to 41.72 ns after the release, against 41.67 ns for two periods. A strobe 48 ps late lets a time constant up to about 0.1% above the target read as fast, so it explains only part of the 0.26% by which ss_cold_low settled above the target.
+
+The tt code is 27, not the 35 that the MIM alone predicts, because the string's own poly capacitance and the devices at rc add to the node. At tt the deck read 30.61 ns at code 0 and 66.24 ns at code 35 (fixed codes, scratch runs not kept). Against the hand resistance below these are 442 fF and 464 fF, and the found code 27 gives 474 fF. We attribute the excess at code 27 to the bit-5 switch, which is shorted there and sits highest on the string, where its gate drive is least, but that was not simulated separately. The found codes leave 16 codes to code 0 at ss_cold_low and 19 to code 63 at ff_hot_high.
+
+### Hand calculation
+
+tests/trimcal.test works the time constant out from unit values. Code c puts 32 + c units of 2120.3 ohm in series (the PDK's nominal unit at 27 C, as in doc/library.md) and 63 - c bit-0 switches, each taken as half the 47.0 ohm measured for trim_string_small's W = 1.5 um switches. The capacitance is 2 x 212.18 fF of MIM plus a third of the string's poly capacitance, 1.06e-4 F/m2 over 1.409 um by 10.08 um for each unit in series, because that capacitance is spread along the string. At code 27 this gives 57.18 ns against 59.71 ns simulated, 4.3% low. The MIM alone would give 53.4 ns.
+
+### Static current and device stress
+
+With cal low the replica draws only leakage (table above). The largest is 1.14 uA from vdd at ff_hot_high, and the hd cells draw little of it. In scratch operating points at code 44 (not kept), removing the hd cells lowered the vdd current from 1144 nA to 1124 nA, and removing the core inverters of the level shifters as well left under 0.1 uA.
+
+With vdd at 0 V, vdd_ok low and vddio ramped to its corner level over 1 us, the replica drew 4.1 nA (tt), 0.13 nA (ss_cold_low) and 25 nA (ff_hot_high) from a vddio source of its own, averaged over the second microsecond after the ramp, in scratch runs of the testbench (not kept). The current was still falling slowly, at tt from 4.9 nA to 3.5 nA over that microsecond. During the ramp run_io, sample_io and pre_io rose to at most 0.46 V before vdd_ok_b turned the force NMOS on, and the replica's vddio current peaked briefly at 4.6 to 7.1 uA as vddio passed 0.83 to 1.14 V. With vdd_ok held high instead, the shifters settled in undefined states and the replica drew 16.2 uA at tt, 13.3 uA at ss_cold_low and 557 uA at ff_hot_high.
+
+We ran tools/soa.tcl (`-pads vddio`, as the testbench has no pad) on scratch 420 ns transients of the testbench at each corner's found code with cal falling at 300 ns (not kept). No g5v0d10v5 device passed its limits. Inside the PDK's hd flops and gates, nodes between stacked transistors rose to 2.5 V at tt and 3.5 V at ff_hot_high, which the checker counts as 21 pairs at tt, 2 at ss_cold_low and 466 at ff_hot_high. The PDK's hd netlists give their transistors no junction area, so nothing holds such a node down. At ff_hot_high the core inverters of the level shifters add 17 pairs, because vdd itself is the checker's 1.98 V limit.
+
+### Simulation cost
+
+Every whole-guard deck simulates the replica idle (cal and clk low), so its hd cells add to the matrix load time of every run. We measured the cost in scratch decks (not kept) holding build/netlist/guard.spice, built by `make build/netlist/guard.spice`, with the ff_hot_high models, supplies and temperature, en high, trim code 27 and the pads, clk, cal, arm and clear at 0 V. Each ran `tran 20p 300n 0 20p` (15008 time points) in `ngspice -b` on one thread and then `rusage everything`. The first row is the netlist with the 3-bit counter that the sequence above replaced. The others are the working tree of this issue before commit, the last with the replica's hd cells removed and run, pre, sample and slow tied to vss through 1 kohm.
+
+| Replica logic | hd cells | hd transistors | Matrix load time (s) | Total analysis time (s) |
+| --- | --- | --- | --- | --- |
+| counter | 16 | 298 | 50.5 | 84.4 |
+| one-shot sequence | 12 | 196 | 31.4 | 52.1 |
+| none | 0 | 0 | 19.2 | 30.3 |
+
+The replica's hd cells thus took 31.3 s of matrix load time before and take 12.2 s now, although their transistor count fell only by a third. We did not trace why the load time fell by more than the count.
 
 ## Figures
 

@@ -47,6 +47,17 @@ The guard's detector block (cells/det.sch) uses two cells drawn with it, listed 
 | ratioed_det_p | W = 4, L = 0.5 | W = 1, L = 0.5, gate on vcasc | W = 2 (2 x 1), L = 0.5, gate on vbp | 3.87 x 17.16 | 66.4 |
 | ratioed_det_n | W = 8 (2 x 4), L = 0.5 | W = 1, L = 0.5, gate on vcasc | W = 2 (2 x 1), L = 0.5, gate on vbp | 3.87 x 17.16 | 66.4 |
 
+The bias block (cells/bias.sch) and the RC replica (cells/trimcal.sch) use four more guard cells, drawn by the cascode mirror and trim string generators and built the same way. All four passed drc and lvs in `signoff run signoff/guard.toml --only drc,lvs` on the working tree of this issue before commit. The areas below are the CELL.area_um2 of that run, and the sizes are the bounding boxes of the build/gds/CELL.gds it checked.
+
+| Guard cell | Generator and parameters | Devices | Ports | Size (um) | Area (um2) |
+| --- | --- | --- | --- | --- | --- |
+| bias_sink | cascode_mirror, nmos, ratio 1, 2 reference units, 1 row | D O R R O D, mirror W = 2, L = 4, cascode W = 2, L = 2 | iref, vcasc, iout, vss | 31.55 x 8.39 | 264.7 |
+| bias_r1 | trim_string, nmos, head 32, 4 rows | 95 units of 1.41 x 3.5, 13 dummies, switch unit W = 6, L = 0.5 | a, b, t0 to t5, vddio, vss | 59.33 x 64.74 | 3841.0 |
+| bias_r2 | trim_string, nmos, head 32, 3 rows | 95 units of 0.69 x 13, 10 dummies, switch unit W = 1.5, L = 0.5 | a, b, t0 to t5, vddio, vss | 59.33 x 80.56 | 4779.6 |
+| rc_string | trim_string, nmos, head 32, 4 rows | 95 units of 1.41 x 8, 13 dummies, switch unit W = 3, L = 0.5 | a, b, t0 to t5, vddio, vss | 59.33 x 79.74 | 4731.0 |
+
+The mirror generator needs an even number of output columns in a row, so it cannot draw one output column beside one reference column. bias_sink therefore draws each W = 4 device of its schematic as two units of W = 2, which LVS merges into one. Its four dummies are W = 2 against W = 4 in the schematic, and LVS drops shorted dummies without comparing them. With 95 units 1.41 um wide, three rows leave no room for the risers of bit 5 and the generator stops. bias_r1 and rc_string are drawn in four rows, which keep the bank within the width of the switch row, where two rows would be about 99 um wide (scratch builds, not kept). The schematics of the three strings hold the dummies as drawn, 13 for four rows and 10 for three.
+
 ### Testbench
 
 The testbench (benches/ratioed/) places each example twice, once for each input ramp, and loads every copy with a level-down inverter on vdd (nfet_g5v0d10v5 W = 1, L = 0.5 and pfet_g5v0d10v5 W = 2, L = 0.5). The bias of the small example is a diode-connected pfet_g5v0d10v5 (W = 1, L = 1) fed by 4 uA, a 1:1 mirror.
