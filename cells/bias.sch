@@ -324,8 +324,8 @@ C {lab_pin.sym} 680 370 0 1 {name=l95 lab=sref}
 C {lab_pin.sym} 520 370 0 0 {name=l96 lab=vcn}
 C {lab_pin.sym} 680 390 0 1 {name=l97 lab=ibias_det}
 C {lab_pin.sym} 680 410 0 1 {name=l98 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=mnei
-L=0.15
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 400 0 0 {name=mnei
+L=0.5
 W=0.42
 nf=1
 mult=1
@@ -335,15 +335,15 @@ as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
 nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 820 370 0 1 {name=l99 lab=en_b_lv}
 C {lab_pin.sym} 780 400 0 0 {name=l100 lab=en}
 C {lab_pin.sym} 820 430 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 820 400 0 1 {name=l102 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=mpei
-L=0.15
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 400 0 0 {name=mpei
+L=0.5
 W=0.84
 nf=1
 mult=1
@@ -353,7 +353,7 @@ as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
 nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 1020 430 0 1 {name=l103 lab=en_b_lv}
@@ -1115,8 +1115,8 @@ C {lab_pin.sym} 20 1630 0 1 {name=l273 lab=pgood_b_lv}
 C {lab_pin.sym} -20 1600 0 0 {name=l274 lab=pgood}
 C {lab_pin.sym} 20 1570 0 1 {name=l275 lab=vdd}
 C {lab_pin.sym} 20 1600 0 1 {name=l276 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1600 0 0 {name=mnlo
-L=0.15
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1600 0 0 {name=mnlo
+L=0.5
 W=0.42
 nf=1
 mult=1
@@ -1126,15 +1126,15 @@ as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
 nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 220 1570 0 1 {name=l277 lab=pgood_lv}
 C {lab_pin.sym} 180 1600 0 0 {name=l278 lab=pgood_b_lv}
 C {lab_pin.sym} 220 1630 0 1 {name=l279 lab=vss}
 C {lab_pin.sym} 220 1600 0 1 {name=l280 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=mplo
-L=0.15
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1600 0 0 {name=mplo
+L=0.5
 W=0.84
 nf=1
 mult=1
@@ -1144,7 +1144,7 @@ as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
 nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 420 1630 0 1 {name=l281 lab=pgood_lv}

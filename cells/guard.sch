@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {arm and clear are pins until the FSM and its level shifter drive them.
-clk drives only the RC replica until the FSM is in.} -400 -560 0 0 0.3 0.3 {}
+clk, cal and slow wait for the RC replica and the FSM, whose standard cells
+enter the top together.} -400 -560 0 0 0.3 0.3 {}
 C {det.sym} 0 -300 0 0 {name=xdet}
 C {lab_pin.sym} -80 -360 0 0 {name=l1 lab=padp}
 C {lab_pin.sym} -80 -340 0 0 {name=l2 lab=padn}
@@ -78,13 +79,9 @@ C {lab_pin.sym} 480 290 0 1 {name=l112 lab=vdd_ok}
 C {lab_pin.sym} 480 310 0 1 {name=l113 lab=vddio}
 C {lab_pin.sym} 480 330 0 1 {name=l114 lab=vdd}
 C {lab_pin.sym} 480 350 0 1 {name=l115 lab=vss}
-C {trimcal.sym} 0 600 0 0 {name=xcal}
-C {lab_pin.sym} -90 560 0 0 {name=l116 lab=clk}
-C {lab_pin.sym} -90 580 0 0 {name=l117 lab=cal}
-C {lab_pin.sym} -90 600 0 0 {name=l118 lab=pgood_lv}
-C {lab_pin.sym} -90 620 0 0 {name=l119 lab=tio[5:0]}
-C {lab_pin.sym} 90 560 0 1 {name=l120 lab=slow}
-C {lab_pin.sym} 90 580 0 1 {name=l121 lab=vddio}
-C {lab_pin.sym} 90 600 0 1 {name=l122 lab=vdd}
-C {lab_pin.sym} 90 620 0 1 {name=l123 lab=vss}
-C {lab_pin.sym} -90 640 0 0 {name=l190 lab=vdd_ok}
+C {lab_pin.sym} -380 -460 0 1 {name=l40 lab=clk}
+C {noconn.sym} -380 -460 0 1 {name=n41}
+C {lab_pin.sym} -380 -400 0 1 {name=l46 lab=cal}
+C {noconn.sym} -380 -400 0 1 {name=n47}
+C {lab_pin.sym} -380 -300 0 1 {name=l48 lab=slow}
+C {noconn.sym} -380 -300 0 1 {name=n49}

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {CORE INVERTERS} -200 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=mp_in[5:0]
-L=0.15
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -100 0 0 {name=mp_in[5:0]
+L=0.5
 W=2
 nf=1
 mult=1
@@ -16,15 +16,15 @@ as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
 nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 -70 0 1 {name=l2 lab=trim_b[5:0]}
 C {lab_pin.sym} -20 -100 0 0 {name=l3 lab=trim[5:0]}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=mn_in[5:0]
-L=0.15
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=mn_in[5:0]
+L=0.5
 W=1
 nf=1
 mult=1
@@ -34,7 +34,7 @@ as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
 nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=trim_b[5:0]}

@@ -170,13 +170,13 @@ proc biasStartup {params order time} {
 }
 
 # STAND-INS
-test bias-ports {the stand-ins keep the guard's port lists and replace every cell of the bench} -body {
-    set guard [readText [file join $root build netlist guard.spice]]
+test bias-ports {the stand-ins keep the cells' port lists and replace every cell of the bench} -body {
     set standins [readText $biasStandins]
     set result {}
     foreach cell {trim_shift bias trimcal} {
+        set netlist [readText [file join $root build netlist $cell.spice]]
         set pattern "^\\.subckt $cell \[^\n\]*"
-        lappend result [expr {[regexp -line $pattern $guard real] && [regexp -line $pattern $standins standin]
+        lappend result [expr {[regexp -line $pattern $netlist real] && [regexp -line $pattern $standins standin]
             && $real eq $standin}]
     }
     set cells [regexp -all -inline -line {^\.subckt \S+} [biasDeck]]
@@ -502,3 +502,46 @@ test bias-frozen-code {every place that freezes the trim code holds the same cod
     puts "bias: frozen codes $codes"
     llength [lsort -unique [dict values $codes]]
 } -result 1
+
+# THE BLOCK AT THE CI CORNERS
+# The bias testbench at the three CI corners through `signoff sim`, which
+# runs the trim search and then the deck. pgood must let go with the
+# detector current within 5% of its final value in both supply orders,
+# and a slow vddio ramp must leave the reference within 1% of its
+# operating point. No locked row holds these figures.
+set biasCorners {tt ss_cold_low ff_hot_high}
+
+proc biasSimLogs {} {
+    global root biasCorners biasSimLogs
+    if {[info exists biasSimLogs]} {
+        return $biasSimLogs
+    }
+    set folder [file join $root build test bias_sim]
+    file delete -force $folder
+    file mkdir $folder
+    exitCode signoff sim [file join $root signoff guard.toml] bias > [file join $folder sim.out] 2>@1
+    set biasSimLogs [dict create]
+    foreach corner $biasCorners {
+        set log [file join $root build signoff guard.sim.bias spec bias $corner run.log]
+        dict set biasSimLogs $corner [expr {[file exists $log] ? [readText $log] : {}}]
+    }
+    return $biasSimLogs
+}
+
+proc biasSimValues {corner name} {
+    set values [figureValue [logFigures [dict get [biasSimLogs] $corner]] $name]
+    if {$values eq "missing"} {
+        error "$corner printed no $name"
+    }
+    return $values
+}
+
+foreach corner $biasCorners {
+    test bias-corner-$corner "the start-up and the slow ramp at $corner" -body {
+        set startup [biasSimValues $corner startup_err_pct]
+        set sweep [biasSimValues $corner sweep_err_pct]
+        puts "bias: $corner code [biasSimValues $corner trim_code], idet [biasSimValues $corner idet_ua] uA, startup error $startup %, sweep error $sweep %"
+        list [llength $startup] [expr {max(abs([lindex $startup 0]), abs([lindex $startup 1])) <= 5}] \
+            [expr {abs($sweep) <= 1}]
+    } -result {2 1 1}
+}

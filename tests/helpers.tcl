@@ -171,11 +171,11 @@ proc guardInstanceLines {} {
     list "xguard padp padn 0 vdd [join $bits] 0 arm clear slow vddio vdd 0 guard"
 }
 
-# The guard's schematic netlist with the bias block, trim_shift and the
-# replica replaced by tests/cases/guard_bias_standins.spice, written to
-# build/test/SUITE/guard_lean.spice. The replica's standard cells and the
-# strings cost most of a whole-guard transient, and the window and
-# comparator cases do not depend on them.
+# The guard's schematic netlist with the bias block and trim_shift replaced
+# by tests/cases/guard_bias_standins.spice, written to
+# build/test/SUITE/guard_lean.spice. The strings cost most of a
+# whole-guard transient, and the window and comparator cases do not
+# depend on them.
 proc guardLeanNetlist {suite} {
     global root
     set source [file join $root build netlist guard.spice]
@@ -186,7 +186,7 @@ proc guardLeanNetlist {suite} {
     set dropped {}
     set inCell 0
     foreach line [split [readText $source] \n] {
-        if {[regexp -nocase {^\.subckt\s+(bias|trim_shift|trimcal)\s} $line -> cell]} {
+        if {[regexp -nocase {^\.subckt\s+(bias|trim_shift)\s} $line -> cell]} {
             set inCell 1
             lappend dropped $cell
         }
@@ -198,8 +198,8 @@ proc guardLeanNetlist {suite} {
         }
         lappend kept $line
     }
-    if {[lsort $dropped] ne {bias trim_shift trimcal}} {
-        error "the guard netlist does not hold bias, trim_shift and trimcal once each: $dropped"
+    if {[lsort $dropped] ne {bias trim_shift}} {
+        error "the guard netlist does not hold bias and trim_shift once each: $dropped"
     }
     set folder [file join $root build test $suite]
     file mkdir $folder

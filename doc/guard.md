@@ -1,16 +1,16 @@
 # Guard
 
-The guard's top schematic is cells/guard.sch. It holds the detector block (cells/det.sch), the upper detectors (cells/upper.sch), the scenario-1 window (cells/window.sch), the scenario-2 comparator (cells/cmp.sch), the bias block (cells/bias.sch), the trim code's level shifters (cells/trim_shift.sch) and the RC replica (cells/trimcal.sch) so far, and grows block by block through Release 2. Every port of the plan is on the top. The testbench drives arm and clear, which the FSM will drive, and clk drives only the replica until the FSM is in.
+The guard's top schematic is cells/guard.sch. It holds the detector block (cells/det.sch), the upper detectors (cells/upper.sch), the scenario-1 window (cells/window.sch), the scenario-2 comparator (cells/cmp.sch), the bias block (cells/bias.sch) and the trim code's level shifters (cells/trim_shift.sch) so far, and grows block by block through Release 2. Every port of the plan is on the top. The testbench drives arm and clear, which the FSM will drive. The RC replica (cells/trimcal.sch) is built and held by its own testbench and the bias testbench, and enters the top with the FSM, because both are the guard's standard cells and both meet the same problem at ff_hot_high (RC replica, Device stress of the standard cells).
 
 | Port | Direction | Domain | Now |
 | --- | --- | --- | --- |
 | padp, padn | inout | pad | detector gates |
 | vddio, vdd, vss | supply | 3.3 V, 1.8 V, ground | |
-| clk | input | 1.8 V | the RC replica's clock |
+| clk | input | 1.8 V | open, waits for the RC replica and the FSM |
 | en | input | 1.8 V | turns the bias block on, and with it the detectors and the power-good hold |
 | trim[5:0] | input | 1.8 V | trim code of the bias strings and of the replica |
-| cal | input | 1.8 V | runs the replica |
-| slow | output | 1.8 V | the replica's verdict |
+| cal | input | 1.8 V | open, waits for the RC replica |
+| slow | output | 1.8 V | open, waits for the RC replica |
 | arm | input | 3.3 V | powers the comparator at full bias, driven by the testbench with the FSM's timing until the FSM and its level shifter drive it |
 | clear | input | 3.3 V | clears the comparator's end latch, driven by the testbench as the FSM would |
 
@@ -168,7 +168,7 @@ The deck stops with an error when pgood is not high with en high or not low with
 
 The replica (cells/trimcal.sch) copies the trimmed RC of the legs and times it against clk, so that the trim code can be chosen from the slow port alone. Its node rc is precharged to vddio by a PMOS, released at a clk edge, and left to decay through the time-base string (cells/rc_string.sch, a on rc, b on vss, code tio[5:0]) into both groups of mim_array_small. The string has a fixed head of 32 units, as the bias block's strings do, so code c gives about 32 + c units plus the switches of the shorted bits. Exactly two clk periods after the release a StrongARM latch compares rc with vddio/2, and slow is high when rc is still above it, which means the RC is too long. The target time constant is therefore 2 Tclk / ln 2, which is 60.11 ns at 48 MHz.
 
-The trim code enters the 3.3 V domain through cells/trim_shift.sch, six level shifters of the form used in the trim testbench. While vdd_ok is low an NMOS on each output (mn_force) holds it low, so the outputs are known while vdd is absent and no shifter draws current. The bias block and the replica both take tio[5:0]. The replica's own three shifters (run, sample and pre) take the same vdd_ok in the same way, so while vdd is absent run_io, sample_io and pre_io are held low. The precharge PMOS and the divider switch are then off and the latch is held in reset.
+The trim code enters the 3.3 V domain through cells/trim_shift.sch, six level shifters of the form used in the trim testbench, whose input inverters are g5v0d10v5 devices on vdd (W = 1 and 2, L = 0.5) rather than core devices (Device stress of the standard cells). While vdd_ok is low an NMOS on each output (mn_force) holds it low, so the outputs are known while vdd is absent and no shifter draws current. The bias block and the replica both take tio[5:0]. The replica's own three shifters (run, sample and pre) take the same vdd_ok in the same way, so while vdd is absent run_io, sample_io and pre_io are held low. The precharge PMOS and the divider switch are then off and the latch is held in reset.
 
 | Port | Direction | Domain | Function |
 | --- | --- | --- | --- |
@@ -268,7 +268,11 @@ With cal low the replica draws only leakage (table above). The largest is 1.14 u
 
 With vdd at 0 V, vdd_ok low and vddio ramped to its corner level over 1 us, the replica drew 4.1 nA (tt), 0.13 nA (ss_cold_low) and 25 nA (ff_hot_high) from a vddio source of its own, averaged over the second microsecond after the ramp, in scratch runs of the testbench (not kept). The current was still falling slowly, at tt from 4.9 nA to 3.5 nA over that microsecond. During the ramp run_io, sample_io and pre_io rose to at most 0.46 V before vdd_ok_b turned the force NMOS on, and the replica's vddio current peaked briefly at 4.6 to 7.1 uA as vddio passed 0.83 to 1.14 V. With vdd_ok held high instead, the shifters settled in undefined states and the replica drew 16.2 uA at tt, 13.3 uA at ss_cold_low and 557 uA at ff_hot_high.
 
-We ran tools/soa.tcl (`-pads vddio`, as the testbench has no pad) on scratch 420 ns transients of the testbench at each corner's found code with cal falling at 300 ns (not kept). No g5v0d10v5 device passed its limits. Inside the PDK's hd flops and gates, nodes between stacked transistors rose to 2.5 V at tt and 3.5 V at ff_hot_high, which the checker counts as 21 pairs at tt, 2 at ss_cold_low and 466 at ff_hot_high. The PDK's hd netlists give their transistors no junction area, so nothing holds such a node down. At ff_hot_high the core inverters of the level shifters add 17 pairs, because vdd itself is the checker's 1.98 V limit.
+We ran tools/soa.tcl (`-pads vddio`, as the testbench has no pad) on scratch 420 ns transients of the testbench at each corner's found code with cal falling at 300 ns (not kept). No g5v0d10v5 device passed its limits. Inside the PDK's hd flops and gates, nodes between stacked transistors rose to 2.5 V at tt and 3.5 V at ff_hot_high, which the checker counts as 21 pairs at tt, 2 at ss_cold_low and 466 at ff_hot_high. The PDK's hd netlists give their transistors no junction area, so nothing holds such a node down. At ff_hot_high the core inverters of the replica's level shifters add 17 pairs, because vdd itself is the checker's 1.98 V limit.
+
+### Device stress of the standard cells
+
+In CI at commit 93a93ea, with the replica in the top, the eop and jk decks at ff_hot_high with 4 ns edges counted 78 stress pairs each, where the guard without it had counted none. Every pair was on a core device (the replica's hd cells and the core inverters of the level shifters) at a peak of 1.98 V, which is both vdd at that corner and the checker's core limit. In the eop run vdd itself reached 1.980002 V and pgood_lv 1.980260 V, the latter at 371.7 ns, just after the J-to-K edge, so the pad events couple a fraction of a millivolt into the core domain. With the testbench's vdd source made ideal in a scratch copy of that run (not kept) 32 pairs remained. A core device at the limit will count such excursions whatever its size, so the guard's top now holds no core device: the level shifters' input inverters and the pgood_lv inverter are g5v0d10v5 devices on vdd, like the detector's level-down inverters, and the replica stays out of the top until the FSM brings the guard's standard cells in. This conflict between the corner and the limit is a finding for the FSM issue.
 
 ### Simulation cost
 
