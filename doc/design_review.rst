@@ -204,3 +204,8 @@ Faults that our runs found in the testbenches rather than in the plan. Each has 
      - medium
      - Each bit comes from the Norton form, a current source into 1 kohm, as arm and clear do.
      - The eop and jk decks at the CI corners, and tests/channel.test, in CI.
+   * - R5
+     - With the RC replica's standard cells in the top, the eop and jk decks at ff_hot_high with 4 ns edges counted 78 stress pairs each. Every pair was on a core device at 1.98 V, which is both vdd at that corner and the core limit of the SOA table, taken a fraction of a millivolt over it by the pad events.
+     - high
+     - The guard's top holds no core device. The level shifters' input inverters and the pgood_lv inverter are g5v0d10v5 devices on vdd, and the replica waits for the FSM, whose issue must settle the conflict between the corner and the limit (plan:block:trimcal, plan:block:fsm).
+     - device_stress and device_stress_traffic on the schematic, at the three CI corners in CI.

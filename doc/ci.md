@@ -31,6 +31,36 @@ Where the two-CPU run spent its time, from the file times of its build folder an
 
 The connector case (tests/channel.test) runs the guard's eop deck once more, at tt with 20 ns edges and a 6 nH, 2 pF connector, through `signoff sim signoff/guard.toml eop`. In a two-CPU run of `.ci/run` from a fresh clone of a7eb1e3 with an empty HOME (`taskset -c 0,1`, while a channel survey ran on cores 2 to 7) the suite took 102.5 s beside the other suites, and the whole run took 1046.5 s of wall time (17.4 min) and 1954.7 s of CPU (32.6 min). It ended with rc 0 and "397 passed, 0 failed" (387 test cases and 10 signoff PASS lines). An earlier run of the same kind at ec80643, where the case ran through a copy of the eop bench, took 1126.3 s of wall time and 2106.3 s of CPU, with 106.1 s in the case. The channel survey (`make survey`, 30 eop runs) is not part of CI. It took about 9 minutes of wall time on six cores at a7eb1e3 (doc/bench.md, Stops of the guard's eop transient).
 
+## Runs at commits 93a93ea and 8238286
+
+The bias block, the trim code's level shifters and the RC replica made every step of a whole-guard run several times as costly. In a 300 ns transient of the guard alone at ff_hot_high (scratch decks, one thread, 15,021 time points, not kept) the guard of a857aba took 15 s, with the bias block and trim_shift 31 s, and with the replica as first drawn (16 hd cells, 298 transistors) about 96 s, of which the hd cells took 55 s of matrix load time. Levers applied, in the plan's order:
+
+- the eop deck steps at most 50 ps, as the jk deck does, and sweeps its trips in 50 mV and then 1 mV steps (its skew stays at 10 mV and then 1 mV), about 320 DC points in place of 1,086;
+- the unit devices of the strings' switches and of the reference core are single PDK devices with mult, 290 fewer BSIM4 instances;
+- the replica's sequencer is a one-shot of six flops (196 hd transistors), and since 8238286 the replica is not in the top at all (doc/guard.md, Device stress of the standard cells);
+- window.test and cmp.test run the whole guard with stand-ins of the bias block and trim_shift (tests/cases/guard_bias_standins.spice), which took window.test from 663 s back to 137 s alone.
+
+| Run | Cores | Wall time | CPU time (user + sys) | Result |
+| --- | --- | --- | --- | --- |
+| 93a93ea, replica in the top | 6 (`taskset -c 2-7`) | 1297.3 s | 5679.7 s | rc 2: the guard's spec check failed on device_stress at ff_hot_high and its goals check could not see bench figures |
+| 93a93ea | 2 (`taskset -c 0,1`) | stopped at 51.8 min, in its faults check | | over the 45-minute target |
+| 8238286 | 6 (`taskset -c 2-7`) | 829.9 s | 3751.1 s | rc 0, "463 passed, 0 failed", primitives SIGNOFF PASS, guard SIGNOFF OPEN |
+| 8238286 | 2 (`taskset -c 0,1`) | TWO_WALL | TWO_CPU | TWO_RESULT |
+
+Both runs of each commit were made at once from fresh clones with an empty HOME, the 2-CPU run on cores 0 and 1 and the other on cores 2 to 7. While the 8238286 runs went on, four bias testbench runs at the crossings shared cores 6 and 7 for their first 10 minutes.
+
+| Bench or suite, 8238286 | Runs | 6 cores, sum (longest) | 2 CPUs, sum (longest) |
+| --- | --- | --- | --- |
+| guard eop | 6 | 882 s (188 s) | TWO_EOP |
+| guard jk | 3 | 430 s (149 s) | TWO_JK |
+| guard upper | 3 | 150 s (51 s) | TWO_UPPER |
+| guard cmp (40 samples and 3 corners) | 43 | 207 s (7 s) | TWO_CMP |
+| tests/channel.test, one eop run | | 253.3 s | TWO_CHANNEL |
+| tests/bias.test, three bias runs and stand-ins | | 234.6 s | TWO_BIAS |
+| tests/trimcal.test, three trimcal runs | | 84.3 s | TWO_TRIMCAL |
+
+Every bench's `minutes` in signoff/guard.toml is at least three times its longest run on two CPUs: trip 1, cmp 1, trimcal 3, bias 10, upper 8, eop 25 and jk 20.
+
 ## Time by testbench and fault
 
 Each signoff run writes its run.sp as it starts and its run.log (and post.log, for a post script) as it ends, so the difference is that run's time. The table sums those times over each bench's runs. signoff runs as many at once as there are CPUs, so on 8 cores a run shares the machine with seven others and takes longer than alone. The eop deck alone on one core took 96.5 s of analysis at tt with 4 ns edges, in an ngspice run of the run.sp that `signoff sim signoff/guard.toml eop --corner tt --at trise=4n` wrote from the netlists of 69f88f8.

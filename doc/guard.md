@@ -164,6 +164,30 @@ The testbench (benches/bias/) holds trim_shift, bias and trimcal, with the detec
 
 The deck stops with an error when pgood is not high with en high or not low with en low, when it rises more than once or never in a start-up run, when it is not high at the top of the sweep, when vdd_ok never rises, or when the current cannot be read or is under 0.1 uA. tests/bias.test runs the deck on stand-ins with known answers, the greatest of two short regions in both orders, each limit just inside and just outside, and missing or garbled inputs.
 
+### Figures
+
+The figures below come from `signoff sim signoff/guard.toml bias` (the three CI corners) and `signoff sim signoff/guard_pvt.toml bias --corner CORNER` (the four crossings), on the schematic, at commit 8238286. The tcltest case bias-corner-* of tests/bias.test runs the first command in CI.
+
+| Corner | trim_code | idet_ua | idet_frozen_ua | i_en_ua | i_dis_ua | pg_vddio_v | pg_vdd_v | startup_err_pct, vddio first / vdd first | pgood_us |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 27 | 5.035 | 5.035 | 24.07 | 0.520 | 2.54 | 1.064 | 0.195 / 0.024 | 3.65 / 3.84 |
+| ss_cold_low | 16 | 5.528 | 4.479 | 25.69 | 0.428 | 2.82 | 1.142 | 0.058 / 12.14 | 3.84 / 4.98 |
+| ff_hot_high | 44 | 4.359 | 5.662 | 21.32 | 0.655 | 2.12 | 0.953 | 0.274 / 0.111 | 3.68 / 4.22 |
+| ss_cold_low_rclow | 52 | 4.169 | 5.974 | 19.83 | 0.428 | 2.58 | 1.142 | 0.098 / 5.14 | 3.87 / 5.20 |
+| ss_hot_low_rclow | 45 | 4.335 | 5.705 | 20.35 | 0.294 | 2.16 | 1.007 | 0.314 / 0.048 | 3.95 / 4.25 |
+| ff_hot_high_rchigh | 11 | 5.884 | 4.244 | 28.23 | 0.655 | 2.44 | 0.953 | 0.339 / -0.062 | 3.50 / 3.87 |
+| ff_cold_high_rchigh | 15 | 5.612 | 4.452 | 27.67 | 0.931 | 2.80 | 1.086 | 0.071 / 0.015 | 3.42 / 3.58 |
+
+The detector current over the three CI corners and the four crossings runs from 4.169 (ss_cold_low_rclow) to 5.884 (ff_hot_high_rchigh) uA, a ratio of 1.41, under the 1.5 that would be a finding but close to it. The crossings set the ends, because the trimmed current follows the MIM: ff_hot_high_rchigh has high MIM and ss_cold_low_rclow low. At the code frozen at 27 the CI corners alone spread from 4.48 to 5.66 uA, and the trim reverses their order, so ss_cold_low, with its high MIM, gets the most current once trimmed. sweep_err_pct is under 0.04% in magnitude at every corner, so no slow ramp left the reference in its low state at the corner's vddio.
+
+The vdd-first start-up at ss_cold_low misses the 5% that the start-up must hold, and so does ss_cold_low_rclow (5.14%). The reference starts as vddio passes about 2.8 V, falls back to about 0.1 uA once vddio is up and is restarted, and then climbs from about 1 uA over 1.3 us. The supply check, whose reference falls with the core, reads good during the climb, so pgood rises at 4.98 us with the current 12.1% above its final value. Widening mnb to 1.5 and 2 times mna gave 9.5% and -5.5% and moved pg_vddio_v up to 2.86 and 2.92 V. The row is on signoff/pending (plan:bias:startup_vdd_first) and the case is a listed miss.
+
+The block's static current is i_en_ua less idet_ua (the detector diode's), 19.0, 20.2 and 17.0 uA at tt, ss_cold_low and ff_hot_high, within the 30 uA that the idle budget gives the bias core and its mirror references. With en low the testbench draws 0.29 to 0.93 uA, nearly all from vddio through the vdd detector's pull-up and leakage, under the 1 uA of the stretch row disabled_leakage, which the idle testbench will judge on the whole guard.
+
+### Hand calculation
+
+tests/bias.test (case bias-hand-dvbe) takes the block alone at tt and code 27 and holds a copy of R1 at the voltages that the block's R1 sees, so the copy's current is R1's. The delta-VBE term by hand is (kT/q) ln 24 = 82.20 mV over 59 units of 1083.7 ohm (63.94 kohm), 1.2857 uA. The simulated term, V(na) - V(qe) over the simulated R1, is 83.80 mV over 64.47 kohm, 1.2998 uA, 1.1% above the hand figure. R1 carries 1.538 uA in all, because mnb's extra width puts nb 15.35 mV above na. The case fails beyond 10%, so a wrong PNP ratio (ln 8 in place of ln 24 is 35% off) or a factor of 2 in R1 would fail it.
+
 ## RC replica
 
 The replica (cells/trimcal.sch) copies the trimmed RC of the legs and times it against clk, so that the trim code can be chosen from the slow port alone. Its node rc is precharged to vddio by a PMOS, released at a clk edge, and left to decay through the time-base string (cells/rc_string.sch, a on rc, b on vss, code tio[5:0]) into both groups of mim_array_small. The string has a fixed head of 32 units, as the bias block's strings do, so code c gives about 32 + c units plus the switches of the shorted bits. Exactly two clk periods after the release a StrongARM latch compares rc with vddio/2, and slow is high when rc is still above it, which means the RC is too long. The target time constant is therefore 2 Tclk / ln 2, which is 60.11 ns at 48 MHz.
@@ -290,6 +314,24 @@ The replica's hd cells thus took 31.3 s of matrix load time before and take 12.2
 
 Unless named otherwise, the figures below come from `signoff run signoff/guard.toml`, run by `.ci/run` in a clean clone at commit e1a529e, on the schematic netlist. The jk figures come from the same run at commit ba07cf1, after the jk deck's largest step went from 20 ps to 50 ps.
 
+### With the bias block
+
+Since commit 3215870 the detectors and the comparator take their bias from the bias block at trim code 27, not from an ideal 5 uA, and the eop deck steps at most 50 ps and sweeps its trips in 50 mV and 1 mV steps (doc/ci.md). The tables below are from `.ci/run` in a clean clone of 8238286 on six cores (`taskset -c 2-7`), against the earlier figures of the tables that follow. The bias current at code 27 is 5.04 uA at tt, 4.48 uA at ss_cold_low and 5.66 uA at ff_hot_high (Bias block).
+
+| Corner | Edge (ns) | vt1 / vt2 (mV) | fire1_ns, J / K | skew (mV) | fire2_ns, J / K | lead2_ns, J / K | dribble_s2_fires | soa_violations |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_cold_low | 4 | 1041.9 / 999.4 | 1.149 / 1.272 | 77.5 | 0.876 / 0.876 | 3.06 / 3.06 | 0 | 0 |
+| ss_cold_low | 20 | 1041.9 / 999.4 | 1.272 / 1.341 | 77.5 | 1.226 / 1.226 | 4.84 / 4.79 | 0 | 0 |
+| tt | 4 | 933.6 / 880.9 | 1.467 / 1.253 | 96.5 | 0.827 / 0.827 | 3.05 / 3.05 | 0 | 0 |
+| tt | 20 | 933.6 / 880.9 | 1.219 / 1.286 | 96.5 | 1.139 / 1.138 | 4.87 / 4.87 | 0 | 0 |
+| ff_hot_high | 4 | 800.6 / 732.0 | 1.305 / 1.267 | 130.7 | 0.759 / 0.759 | 3.04 / 3.04 | 0 | 0 |
+| ff_hot_high | 20 | 800.6 / 732.0 | 1.201 / 1.265 | 130.7 | 0.940 / 0.938 | 4.85 / 4.87 | 0 | 0 |
+
+- The trips in the eop deck moved by at most 10.6 mV (vt1 at ff_hot_high, from 790.0 mV), and the gap vt1 - vt2 reads 42.5, 52.6 and 68.6 mV at ss_cold_low, tt and ff_hot_high against 43.8, 52.5 and 66.5 mV before. detector_order is judged on the trip testbench, which keeps its own 5 uA.
+- The skew in the eop deck moved from 84.9 to 77.5 mV at ss_cold_low and from 116.7 to 130.7 mV at ff_hot_high, where the bias at the frozen code is 10% under and 13% over 5 uA. Both stay inside the 67.5 to 134.2 mV of the 40 mismatch samples and the 30 to 200 mV of comparator_skew, which the cmp testbench judges with its own 5 uA.
+- fire1_ns moved by at most 0.20 ns (ff_hot_high, 4 ns edges, J-ended, 1.50 to 1.31 ns) and fire2_ns by at most 0.08 ns (ff_hot_high, 20 ns edges). The budgets of 2 ns and 1 ns at ss_cold_low with 4 ns edges still hold (1.27 and 0.88 ns).
+- jk.windows is 0 at the three corners and jk.floor_v 1.630, 1.630 and 1.631 V at ff_hot_high, ss_cold_low and tt. The upper detectors, which take no bias, read the same rise_v and hyst_mv to the printed digits.
+
 ### Trip points
 
 | Figure | tt | ss_cold_low | ff_hot_high |
@@ -298,7 +340,7 @@ Unless named otherwise, the figures below come from `signoff run signoff/guard.t
 | trip.vt2_mv | 880.6 | 1004.0 | 723.5 |
 | trip.vt_gap_mv | 52.5 | 43.8 | 66.5 |
 
-In 40 mismatch samples at tt the gap runs from 33.4 mV (sample 18) to 77.2 mV, with a sigma of 10.5 mV, so detector_order (at least 10 mV) is met on the schematic. Since commit 69f88f8 the trip testbench holds the detector block alone, not the whole guard. In the CI run at that commit every trip and gap of the three corners and the 40 samples came out the same as in a fresh-clone run at e825826, to the last printed digit, and the 43 runs took 42.3 s of run time against 1161.6 s before (doc/ci.md). signoff/guard.toml lists det and cmp as cells of their own with no layout yet, and names the block that each of the two testbenches holds, so signoff puts the blocks' schematic netlists into these runs now and their own extractions once Release 3 lays them out. The sweeps of the trip testbench had earlier moved from 1 mV steps over the whole range to a 10 mV sweep and a 0.5 mV sweep around each crossing, which changed no trip by more than 0.03 mV at tt (`signoff sim signoff/guard.toml trip --corner tt`). The eop deck finds the same trips from a DC sweep of the TX sources through the whole channel (933.07 and 880.59 mV at tt), which is the second simulation of this figure. The stretch row detector_trip_target (300 to 500 mV) is missed at every corner and stays on the pending list.
+In 40 mismatch samples at tt the gap runs from 33.4 mV (sample 18) to 77.2 mV, with a sigma of 10.5 mV, so detector_order (at least 10 mV) is met on the schematic. Since commit 69f88f8 the trip testbench holds the detector block alone, not the whole guard. In the CI run at that commit every trip and gap of the three corners and the 40 samples came out the same as in a fresh-clone run at e825826, to the last printed digit, and the 43 runs took 42.3 s of run time against 1161.6 s before (doc/ci.md). signoff/guard.toml lists det and cmp as cells of their own with no layout yet, and names the block that each of the two testbenches holds, so signoff puts the blocks' schematic netlists into these runs now and their own extractions once Release 3 lays them out. The sweeps of the trip testbench had earlier moved from 1 mV steps over the whole range to a 10 mV sweep and a 0.5 mV sweep around each crossing, which changed no trip by more than 0.03 mV at tt (`signoff sim signoff/guard.toml trip --corner tt`). The eop deck finds the same trips from a DC sweep of the TX sources through the whole channel (933.07 and 880.59 mV at tt with the testbench's 5 uA, 933.56 and 880.94 mV with the bias block at code 27, which gives 5.04 uA), which is the second simulation of this figure. The stretch row detector_trip_target (300 to 500 mV) is missed at every corner and stays on the pending list.
 
 ### Scenario-1 fire time
 
