@@ -45,21 +45,21 @@ The bias block, the trim code's level shifters and the RC replica made every ste
 | 93a93ea, replica in the top | 6 (`taskset -c 2-7`) | 1297.3 s | 5679.7 s | rc 2: the guard's spec check failed on device_stress at ff_hot_high and its goals check could not see bench figures |
 | 93a93ea | 2 (`taskset -c 0,1`) | stopped at 51.8 min, in its faults check | | over the 45-minute target |
 | 8238286 | 6 (`taskset -c 2-7`) | 829.9 s | 3751.1 s | rc 0, "463 passed, 0 failed", primitives SIGNOFF PASS, guard SIGNOFF OPEN |
-| 8238286 | 2 (`taskset -c 0,1`) | TWO_WALL | TWO_CPU | TWO_RESULT |
+| 8238286 | 2 (`taskset -c 0,1`) | 2113.0 s (35.2 min) | 3862.1 s (64.4 min) | rc 0, "463 passed, 0 failed", primitives SIGNOFF PASS, guard SIGNOFF OPEN |
 
 Both runs of each commit were made at once from fresh clones with an empty HOME, the 2-CPU run on cores 0 and 1 and the other on cores 2 to 7. While the 8238286 runs went on, four bias testbench runs at the crossings shared cores 6 and 7 for their first 10 minutes.
 
 | Bench or suite, 8238286 | Runs | 6 cores, sum (longest) | 2 CPUs, sum (longest) |
 | --- | --- | --- | --- |
-| guard eop | 6 | 882 s (188 s) | TWO_EOP |
-| guard jk | 3 | 430 s (149 s) | TWO_JK |
-| guard upper | 3 | 150 s (51 s) | TWO_UPPER |
-| guard cmp (40 samples and 3 corners) | 43 | 207 s (7 s) | TWO_CMP |
-| tests/channel.test, one eop run | | 253.3 s | TWO_CHANNEL |
-| tests/bias.test, three bias runs and stand-ins | | 234.6 s | TWO_BIAS |
-| tests/trimcal.test, three trimcal runs | | 84.3 s | TWO_TRIMCAL |
+| guard eop | 6 | 882 s (188 s) | 862 s (197 s) |
+| guard jk | 3 | 430 s (149 s) | 478 s (166 s) |
+| guard upper | 3 | 150 s (51 s) | 180 s (67 s) |
+| guard cmp (40 samples and 3 corners) | 43 | 207 s (7 s) | 234 s (8 s) |
+| tests/channel.test, one eop run | | 253.3 s | 353.6 s |
+| tests/bias.test, three bias runs and stand-ins | | 234.6 s | 380.9 s |
+| tests/trimcal.test, three trimcal runs | | 84.3 s | 78.1 s |
 
-Every bench's `minutes` in signoff/guard.toml is at least three times its longest run on two CPUs: trip 1, cmp 1, trimcal 3, bias 10, upper 8, eop 25 and jk 20.
+Every bench's `minutes` in signoff/guard.toml is at least three times its longest run on two CPUs: trip 1, cmp 1, trimcal 5, bias 20, upper 8, eop 25 and jk 20. The bias and trimcal testbenches run only inside their test suites, three corners at once, where their runs took up to 381 s and 78 s. A clean clone of 30f9215 on cores 2 to 7, before the bias and trimcal minutes were raised to these values, ended with rc 0 and "463 passed, 0 failed" in 821.8 s.
 
 ## Time by testbench and fault
 
