@@ -5,20 +5,26 @@
 # the schematic cells that xschem netlisted into it. extraModels names more
 # of the kit's continuous model files (models_bjt for a bipolar cell).
 
+# The PDK's nominal models at tt, and any more of its continuous model files
+proc nominalModelLines {{extraModels {}}} {
+    global env
+    set modelFolder [file join $env(PDK_ROOT) $env(PDK) libs.tech combined]
+    set lines [list ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    foreach model [concat {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet
+            models_resistors models_capacitors} $extraModels] {
+        lappend lines ".include [file join $modelFolder continuous $model.spice]"
+    }
+    lappend lines ".include [file join $modelFolder rescap res_typical__cap_typical.spice]"
+    return $lines
+}
+
 proc standinBench {benchNetlist standins cellPattern params {dropPattern {}} {extraModels {}}} {
     global env root
-    set modelFolder [file join $env(PDK_ROOT) $env(PDK) libs.tech combined]
     set channel [open $benchNetlist]
     set lines [split [read $channel] \n]
     close $channel
 
-    set deck [list [lindex $lines 0] \
-        ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    foreach model [concat {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet
-            models_resistors models_capacitors} $extraModels] {
-        lappend deck ".include [file join $modelFolder continuous $model.spice]"
-    }
-    lappend deck ".include [file join $modelFolder rescap res_typical__cap_typical.spice]"
+    set deck [list [lindex $lines 0] {*}[nominalModelLines $extraModels]]
     dict for {name value} $params {
         lappend deck ".param $name=$value"
     }
@@ -140,24 +146,12 @@ proc countFigures {figures} {
 # WHOLE-GUARD DECKS
 # Decks of the whole guard at tt on ideal sources. The guard runs at the
 # trim code that the search finds at tt (the trimcal bench's trim_frozen),
-# with en high and clk and cal low, so the RC replica is idle.
+# with en high and clk and cal low.
 set guardTrimCode 27
 
-# Models of the guard's devices at tt: the transistors, the bipolar and
-# passive devices, the corner file with the standard cells' hvt models,
-# and the kit's standard cells themselves.
+# Models of the guard's devices at tt, its PNPs included
 proc guardModelLines {} {
-    global env
-    set models [file join $env(PDK_ROOT) $env(PDK) libs.tech combined]
-    set lines [list ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    foreach model {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet
-            models_bjt models_diodes models_resistors models_capacitors} {
-        lappend lines ".include [file join $models continuous $model.spice]"
-    }
-    lappend lines ".include [file join $models corners tt.spice]" \
-        ".include [file join $models rescap res_typical__cap_typical.spice]" \
-        ".include [file join $env(PDK_ROOT) $env(PDK) libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]"
-    return $lines
+    nominalModelLines models_bjt
 }
 
 # The guard with its pads on padp and padn, its supplies on vddio and vdd,

@@ -270,7 +270,7 @@ The testbench (benches/trimcal/) holds trim_shift and trimcal. It drives trim[5:
 | trimcal.tau_frozen_ns, trimcal.err_frozen_pct | the same at trim_frozen |
 | trimcal.idle_vdd_na, trimcal.idle_vddio_na | supply currents at the operating point before cal rises |
 
-The figures below come from `signoff sim signoff/guard.toml trimcal --corner tt`, and the same with `--corner ss_cold_low` and `--corner ff_hot_high`, on the schematic, run on the working tree of this issue before commit. Each run took 19 to 22 s on one core, and `signoff sim signoff/guard.toml trimcal`, which runs all three, gave the same figures.
+The figures below come from `signoff sim signoff/guard.toml trimcal --corner tt`, and the same with `--corner ss_cold_low` and `--corner ff_hot_high`, on the schematic, run at commit 3215870. Each run took 19 to 22 s on one core, and `signoff sim signoff/guard.toml trimcal`, which runs all three, gave the same figures.
 
 | Corner | trim_code | tau_ns | err_pct | tau_frozen_ns | err_frozen_pct | idle vdd / vddio (nA) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -300,7 +300,7 @@ In CI at commit 93a93ea, with the replica in the top, the eop and jk decks at ff
 
 ### Simulation cost
 
-Every whole-guard deck simulates the replica idle (cal and clk low), so its hd cells add to the matrix load time of every run. We measured the cost in scratch decks (not kept) holding build/netlist/guard.spice, built by `make build/netlist/guard.spice`, with the ff_hot_high models, supplies and temperature, en high, trim code 27 and the pads, clk, cal, arm and clear at 0 V. Each ran `tran 20p 300n 0 20p` (15008 time points) in `ngspice -b` on one thread and then `rusage everything`. The first row is the netlist with the 3-bit counter that the sequence above replaced. The others are the working tree of this issue before commit, the last with the replica's hd cells removed and run, pre, sample and slow tied to vss through 1 kohm.
+While the replica was in the top (commits 3215870 and 93a93ea), every whole-guard deck simulated it idle (cal and clk low), so its hd cells added to the matrix load time of every run. We measured the cost in scratch decks (not kept) holding build/netlist/guard.spice, built by `make build/netlist/guard.spice`, with the ff_hot_high models, supplies and temperature, en high, trim code 27 and the pads, clk, cal, arm and clear at 0 V. Each ran `tran 20p 300n 0 20p` (15008 time points) in `ngspice -b` on one thread and then `rusage everything`. The first row is the netlist with the 3-bit counter that the sequence above replaced. The others are commit 3215870, the last with the replica's hd cells removed and run, pre, sample and slow tied to vss through 1 kohm.
 
 | Replica logic | hd cells | hd transistors | Matrix load time (s) | Total analysis time (s) |
 | --- | --- | --- | --- | --- |
