@@ -25,8 +25,10 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GUARD_BLOCKS := guard det window upper cmp cmp_pair cmp_load ratioed_det_p ratioed_det_n \
 	trimcal trim_shift rc_string bias bias_r1 bias_r2 bias_sink
 GUARD_BENCHES := trip cmp upper trimcal bias
+# Drawn cells that the bias and trimcal benches take from their extractions
+EXTRACTED := bias_r1 bias_r2 bias_sink rc_string mim_array_small
 
-.PHONY: all layouts netlists benches system figures bench plots survey trim-plot tests test signoff pvt clean
+.PHONY: all layouts netlists benches extracted system figures bench plots survey trim-plot tests test signoff pvt clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists benches figures
@@ -45,6 +47,10 @@ build/gds/%.gds: lib/build.tcl lib/common.tcl lib/examples.tcl $(wildcard lib/*.
 		|| { cat build.out; exit 1; }
 	@test -s build/mag/$*/$*.gds || { cat build/mag/$*/build.out; exit 1; }
 	cp build/mag/$*/$*.gds $@
+
+# EXTRACTED NETLISTS
+extracted: $(EXTRACTED:%=build/gds/%.gds)
+	signoff extract signoff/guard.toml $(EXTRACTED)
 
 # SCHEMATIC NETLISTS
 build/netlist/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/*.sch cells/*.sym)
@@ -175,10 +181,10 @@ figures: layouts netlists benches
 	signoff sim signoff/primitives.toml $(BENCHES) --corner tt
 	signoff sim signoff/system.toml eop_standin jk_standin --corner tt --at trise=4n,20n
 
-tests: benches
+tests: benches extracted
 	tclsh tests/run.tcl
 
-test: layouts netlists benches tests
+test: layouts netlists benches extracted tests
 	signoff run signoff/primitives.toml
 	signoff run signoff/guard.toml
 
@@ -187,7 +193,7 @@ signoff: test
 # PVT RUN
 # Every bench at the 45 corners of the PVT limits, outside CI. It takes
 # many CPU hours on the whole-guard decks.
-pvt: layouts netlists benches
+pvt: layouts netlists benches extracted
 	signoff run signoff/guard_pvt.toml
 
 clean:

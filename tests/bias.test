@@ -505,10 +505,11 @@ test bias-frozen-code {every place that freezes the trim code holds the same cod
 
 # THE BLOCK AT THE CI CORNERS
 # The bias testbench at the three CI corners through `signoff sim`, which
-# runs the trim search and then the deck. pgood must let go with the
-# detector current within 5% of its final value in both supply orders,
-# and a slow vddio ramp must leave the reference within 1% of its
-# operating point. No locked row holds these figures.
+# runs the trim search and then the deck, with the drawn cells from their
+# extractions. pgood must let go with the detector current within 5% of
+# its final value in both supply orders, and a slow vddio ramp must leave
+# the reference within 1% of its operating point. No locked row holds
+# these figures.
 set biasCorners {tt ss_cold_low ff_hot_high}
 
 proc biasSimLogs {} {
@@ -522,7 +523,7 @@ proc biasSimLogs {} {
     exitCode signoff sim [file join $root signoff guard.toml] bias > [file join $folder sim.out] 2>@1
     set biasSimLogs [dict create]
     foreach corner $biasCorners {
-        set log [file join $root build signoff guard.sim.bias spec bias $corner run.log]
+        set log [file join $root build signoff guard.sim.bias spec bias $corner command.log]
         dict set biasSimLogs $corner [expr {[file exists $log] ? [readText $log] : {}}]
     }
     return $biasSimLogs
@@ -544,4 +545,53 @@ foreach corner $biasCorners {
         list [llength $startup] [expr {max(abs([lindex $startup 0]), abs([lindex $startup 1])) <= 5}] \
             [expr {abs($sweep) <= 1}]
     } -result {2 1 1}
+}
+
+# THE BLOCK AT SF, COLD AND LOW VDDIO
+# Slow NMOS, fast PMOS, -40 C, vddio 2.97 V and high passives, where the
+# trimmed current is high. The deck stops when pgood is low at the code
+# that the search finds, and pgood must stay high in the vddio sweep from
+# 100 mV under the specification's lowest vddio upwards. The start-up is
+# held to 5% in both supply orders, as at the CI corners.
+set biasPvtCorners {sf_cold_low sf_cold_split_down}
+
+proc biasPvtLogs {} {
+    global root biasPvtCorners biasPvtLogs
+    if {[info exists biasPvtLogs]} {
+        return $biasPvtLogs
+    }
+    set folder [file join $root build test bias_pvt]
+    file delete -force $folder
+    file mkdir $folder
+    exitCode signoff sim [file join $root signoff guard_pvt.toml] bias --corner [join $biasPvtCorners ,] \
+        -j 2 --out [file join $folder sim] > [file join $folder sim.out] 2>@1
+    set biasPvtLogs [dict create]
+    foreach corner $biasPvtCorners {
+        set log [file join $folder sim spec bias $corner command.log]
+        dict set biasPvtLogs $corner [expr {[file exists $log] ? [readText $log] : {}}]
+    }
+    return $biasPvtLogs
+}
+
+proc biasPvtValues {corner name} {
+    set log [dict get [biasPvtLogs] $corner]
+    set values [figureValue [logFigures $log] $name]
+    if {$values eq "missing"} {
+        error "$corner printed no $name: [lsearch -all -inline -regexp [split $log \n] {^error}]"
+    }
+    return $values
+}
+
+foreach corner $biasPvtCorners {
+    test bias-pvt-$corner "pgood is high at the searched code and from 2.87 V of vddio upwards at $corner" -body {
+        set level [biasPvtValues $corner pg_vddio_v]
+        puts "bias: $corner code [biasPvtValues $corner trim_code], idet [biasPvtValues $corner idet_ua] uA, pgood from $level V"
+        expr {$level <= 2.87}
+    } -result 1
+
+    test bias-pvt-startup-$corner "the start-up in both supply orders at $corner" -body {
+        set startup [biasPvtValues $corner startup_err_pct]
+        puts "bias: $corner startup error $startup %"
+        list [llength $startup] [expr {max(abs([lindex $startup 0]), abs([lindex $startup 1])) <= 5}]
+    } -result {2 1}
 }

@@ -147,7 +147,7 @@ proc countFigures {figures} {
 # Decks of the whole guard at tt on ideal sources. The guard runs at the
 # trim code that the search finds at tt (the trimcal bench's trim_frozen),
 # with en high and clk and cal low.
-set guardTrimCode 27
+set guardTrimCode 18
 
 # Models of the guard's devices at tt, its PNPs included
 proc guardModelLines {} {

@@ -18,7 +18,7 @@ proc trimcalLogs {} {
     exitCode signoff sim [file join $root signoff guard.toml] trimcal > [file join $folder sim.out] 2>@1
     set trimcalLogs [dict create]
     foreach corner $trimcalCorners {
-        set log [file join $root build signoff guard.sim.trimcal spec trimcal $corner run.log]
+        set log [file join $root build signoff guard.sim.trimcal spec trimcal $corner command.log]
         dict set trimcalLogs $corner [expr {[file exists $log] ? [readText $log] : {}}]
     }
     return $trimcalLogs
@@ -56,7 +56,8 @@ proc trimcalUnitOhm {} {
 # 47.0 ohm measured for the W = 1.5 um switches of trim_string_small. Each
 # unit's poly also sits on 1.06e-4 F/m2 over w x (l + 2.08) to the
 # substrate, spread along the string, so a third of it adds to the 2 x
-# 212.18 fF of MIM at the node.
+# 212.18 fF of MIM at the node and the 2 x 33.94 fF of wiring that the
+# array's extraction gives each group towards bot (doc/library.md).
 proc trimcalHandTau {code} {
     if {![string is integer -strict $code] || $code < 0 || $code > 63} {
         error "not a code: $code"
@@ -64,7 +65,7 @@ proc trimcalHandTau {code} {
     set units [expr {32 + $code}]
     set resistance [expr {$units * [trimcalUnitOhm] + (63 - $code) * 47.0 / 2}]
     set poly [expr {1.06e-4 * (1.41 - 0.001) * (8 + 2.08) * 1e-12}]
-    expr {$resistance * (2 * 212.18e-15 + $units * $poly / 3)}
+    expr {$resistance * (2 * (212.18e-15 + 33.94e-15) + $units * $poly / 3)}
 }
 
 # SENSE OF THE VERDICT
@@ -123,9 +124,9 @@ test trimcal-idle {vdd and vddio currents with cal low are under 2 uA at every c
     }
 } -result {1 1 1}
 
-test trimcal-hand-known {the hand time constant at code 27} -body {
-    format %.2f [expr {[trimcalHandTau 27] * 1e9}]
-} -result 57.18
+test trimcal-hand-known {the hand time constant at code 18} -body {
+    format %.2f [expr {[trimcalHandTau 18] * 1e9}]
+} -result 55.39
 
 test trimcal-hand-garbled {a code outside the range is refused} -body {
     trimcalHandTau 64

@@ -91,7 +91,7 @@ C {lab_pin.sym} 1490 200 0 1 {name=l50 lab=vdd}
 C {lab_pin.sym} 1490 220 0 1 {name=l51 lab=0}
 C {code_shown.sym} 0 400 0 0 {name=control only_toplevel=true value=".param trim_code=32 cal_on=1 en_level=1 ramp_on=0 t_io=0.1u t_dd=0.1u clk_on=1
 .csparam trim_code_set=\{trim_code\}
-.param trim_frozen=27
+.param trim_frozen=18
 .csparam trim_frozen=\{trim_frozen\}
 .include benches/bias/setup.control
 .include benches/trimcal/search.control

@@ -59,7 +59,7 @@ C {lab_pin.sym} 90 300 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 90 320 0 1 {name=l26 lab=0}
 C {code_shown.sym} -1300 -300 0 0 {name=control only_toplevel=true value=".param trim_code=32
 .csparam trim_code_set=\{trim_code\}
-.param trim_frozen=27
+.param trim_frozen=18
 .csparam trim_frozen=\{trim_frozen\}
 .include benches/trimcal/setup.control
 .include benches/trimcal/search.control

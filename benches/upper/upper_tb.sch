@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {xupper is a second copy of the upper block on its own supply source, so its current is read apart from the guard's.
-The guard is enabled at trim code 27 (the tt code), and the upper detectors take no bias.} -600 -400 0 0 0.3 0.3 {}
+The guard is enabled at trim code 18 (the tt code), and the upper detectors take no bias.} -600 -400 0 0 0.3 0.3 {}
 C {guard.sym} 0 0 0 0 {name=xguard}
 C {lab_pin.sym} -90 -90 0 0 {name=l1 lab=padp}
 C {lab_pin.sym} -90 -70 0 0 {name=l2 lab=padn}
 C {lab_pin.sym} -90 -50 0 0 {name=l3 lab=0}
 C {lab_pin.sym} -90 -30 0 0 {name=l4 lab=vdd}
-C {lab_pin.sym} -90 -10 0 0 {name=l5 lab=0,vdd,vdd,0,vdd,vdd}
+C {lab_pin.sym} -90 -10 0 0 {name=l5 lab=0,vdd,0,0,vdd,0}
 C {lab_pin.sym} -90 10 0 0 {name=l6 lab=0}
 C {lab_pin.sym} -90 30 0 0 {name=l7 lab=0}
 C {lab_pin.sym} -90 50 0 0 {name=l8 lab=vddio}
