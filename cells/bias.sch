@@ -6,6 +6,7 @@ S {}
 E {}
 T {mcvx lets vx follow a vddio ramp, because the weak pull-up alone lags it and vdd_ok would read high with vdd absent.} -400 -240 0 0 0.3 0.3 {}
 T {The reference current is delta-VBE over R1 plus VBE over R2, both trimmed strings, so the code that sets the RC sets it too.} -400 -200 0 0 0.3 0.3 {}
+T {xrd is a copy of R1 on the same code, so the supply check stands a fixed fraction of the reference voltage above the core at every corner.} -400 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=mpa
 L=10
 W=4
@@ -720,15 +721,18 @@ C {lab_pin.sym} 220 970 0 1 {name=l183 lab=xr}
 C {lab_pin.sym} 180 1000 0 0 {name=l184 lab=xr}
 C {lab_pin.sym} 220 1030 0 1 {name=l185 lab=ax}
 C {lab_pin.sym} 220 1000 0 1 {name=l186 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1000 0 0 {name=rd
-L=130
-model=res_high_po_0p35
-spiceprefix=X
-mult=1
+C {bias_r1.sym} 1000 1800 0 0 {name=xrd
 }
-C {lab_pin.sym} 400 970 0 0 {name=l187 lab=ax}
-C {lab_pin.sym} 400 1030 0 0 {name=l188 lab=qx}
-C {lab_pin.sym} 380 1000 0 0 {name=l189 lab=vss}
+C {lab_pin.sym} 920 1710 0 0 {name=l187 lab=ax}
+C {lab_pin.sym} 920 1730 0 0 {name=l188 lab=qx}
+C {lab_pin.sym} 920 1750 0 0 {name=l189 lab=tio[0]}
+C {lab_pin.sym} 920 1770 0 0 {name=l400 lab=tio[1]}
+C {lab_pin.sym} 920 1790 0 0 {name=l401 lab=tio[2]}
+C {lab_pin.sym} 920 1810 0 0 {name=l402 lab=tio[3]}
+C {lab_pin.sym} 920 1830 0 0 {name=l403 lab=tio[4]}
+C {lab_pin.sym} 920 1850 0 0 {name=l404 lab=tio[5]}
+C {lab_pin.sym} 920 1870 0 0 {name=l405 lab=vddio}
+C {lab_pin.sym} 920 1890 0 0 {name=l406 lab=vss}
 C {sky130_fd_pr/pnp_05v5.sym} 600 1000 0 0 {name=qx
 model=pnp_05v5_W3p40L3p40
 m=1

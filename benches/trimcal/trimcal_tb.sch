@@ -13,7 +13,7 @@ C {gnd.sym} -1200 30 0 0 {name=gvvdd}
 C {vsource.sym} -1100 0 0 0 {name=vvdd_ok value="\{vddio\}" savecurrent=false}
 C {lab_pin.sym} -1100 -30 0 0 {name=l3 lab=vdd_ok}
 C {gnd.sym} -1100 30 0 0 {name=gvvdd_ok}
-C {vsource.sym} -1000 0 0 0 {name=vrst_b value="\{vdd\}" savecurrent=false}
+C {vsource.sym} -1000 0 0 0 {name=vrst_b value="dc 0 pwl(0 0 1n 0 1.1n \{vdd\})" savecurrent=false}
 C {lab_pin.sym} -1000 -30 0 0 {name=l4 lab=rst_b}
 C {gnd.sym} -1000 30 0 0 {name=gvrst_b}
 C {vsource.sym} -900 0 0 0 {name=vclk value="dc 0 pulse(0 \{vdd\} \{0.5 / 48e6\} 50p 50p \{0.5 / 48e6 - 50p\} \{1 / 48e6\})" savecurrent=false}
