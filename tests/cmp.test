@@ -112,3 +112,34 @@ test cmp-hand-skew {the hand skew from the unit ratio and the tail current is wi
     list [expr {abs($hand - $skew) <= 0.3 * $skew}] [expr {abs(2 * $hand - $skew) <= 0.3 * $skew}] \
         [expr {abs($hand / 2 - $skew) <= 0.3 * $skew}]
 } -result {1 0 0}
+
+# HOT, LOW VDDIO
+# The cmp bench at ss_hot_low with 6.73 uA out of ibias_det, the current
+# that the bias block sinks there at the code that the trim search finds on
+# the extracted cells (code 6). The run's log is read, not its exit code,
+# because signoff sim also exits 1 for a stretch row.
+proc cmpHotLowFigures {} {
+    global root
+    set folder [file join $root build test cmp_hot_low]
+    file delete -force $folder
+    file mkdir [file dirname $folder]
+    exitCode signoff sim [file join $root signoff guard_pvt.toml] cmp --corner ss_hot_low \
+        --samples 0 --at ibias_ua=6.73 --out $folder > $folder.out 2>@1
+    set log [file join $folder spec cmp ss_hot_low_ibias_ua_6.73 run.log]
+    if {![file exists $log]} {
+        error "no run log at $log"
+    }
+    logFigures [readText $log]
+}
+
+test cmp-hot-low-skew {both skews at ss_hot_low with 6.73 uA of bias are within 30 to 200 mV} -body {
+    set skews [figureValue [cmpHotLowFigures] skew_mv]
+    puts "cmp: skew at ss_hot_low with 6.73 uA: $skews mV"
+    set inside [expr {[llength $skews] == 2}]
+    foreach skew $skews {
+        if {![string is double -strict $skew] || $skew < 30 || $skew > 200} {
+            set inside 0
+        }
+    }
+    set inside
+} -result 1

@@ -39,7 +39,7 @@ C {gnd.sym} -600 30 0 0 {name=l16 lab=0}
 C {vsource.sym} -500 0 0 0 {name=vvdd value="\{vdd\}" savecurrent=false}
 C {lab_pin.sym} -500 -30 0 0 {name=l17 lab=vdd}
 C {gnd.sym} -500 30 0 0 {name=l18 lab=0}
-C {isource.sym} -400 0 0 0 {name=ibias value="5u"}
+C {isource.sym} -400 0 0 0 {name=ibias value="\{ibias_ua * 1u\}"}
 C {lab_pin.sym} -400 -30 0 0 {name=l19 lab=ibias_det}
 C {gnd.sym} -400 30 0 0 {name=l20 lab=0}
 C {vsource.sym} -300 0 0 0 {name=varm value="dc \{vddio\} pwl(0 0 10n 0 10.2n \{vddio\})" savecurrent=false}
@@ -64,4 +64,5 @@ C {lab_pin.sym} -150 170 0 1 {name=l33 lab=padn}
 C {lab_pin.sym} -150 230 0 1 {name=l34 lab=cm}
 C {lab_pin.sym} -190 180 0 0 {name=l35 lab=diff}
 C {lab_pin.sym} -190 220 0 0 {name=l36 lab=0}
-C {code_shown.sym} -600 -300 0 0 {name=control only_toplevel=true value=".include benches/cmp/cmp.control"}
+C {code_shown.sym} -600 -300 0 0 {name=control only_toplevel=true value=".param ibias_ua=5
+.include benches/cmp/cmp.control"}
