@@ -8,7 +8,7 @@ T {UNITS} -200 -160 0 0 0.3 0.3 {}
 T {M1_0} -40 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1_0
 L=1
-W=2
+W=8
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -27,7 +27,7 @@ C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vddio}
 T {M2_0} 220 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 0 0 0 {name=M2_0
 L=0.5
-W=1.5
+W=3
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -46,7 +46,7 @@ C {lab_pin.sym} 280 0 0 1 {name=l8 lab=vddio}
 T {M3_0} 480 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 0 0 0 {name=M3_0
 L=1
-W=2
+W=8
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -65,7 +65,7 @@ C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vddio}
 T {M4_0} 740 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 0 0 0 {name=M4_0
 L=0.5
-W=1.5
+W=3
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -84,7 +84,7 @@ C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vddio}
 T {M5_0} 1000 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 0 0 0 {name=M5_0
 L=1
-W=2
+W=8
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -103,7 +103,7 @@ C {lab_pin.sym} 1060 0 0 1 {name=l20 lab=vddio}
 T {M6_0} 1260 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 0 0 0 {name=M6_0
 L=0.5
-W=1.5
+W=3
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -122,7 +122,7 @@ C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=vddio}
 T {M1_1} 1520 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 0 0 0 {name=M1_1
 L=1
-W=2
+W=8
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -141,7 +141,7 @@ C {lab_pin.sym} 1580 0 0 1 {name=l28 lab=vddio}
 T {M2_1} 1780 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1820 0 0 0 {name=M2_1
 L=0.5
-W=1.5
+W=3
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -160,7 +160,7 @@ C {lab_pin.sym} 1840 0 0 1 {name=l32 lab=vddio}
 T {M3_1} 2040 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 0 0 0 {name=M3_1
 L=1
-W=2
+W=8
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -179,7 +179,7 @@ C {lab_pin.sym} 2100 0 0 1 {name=l36 lab=vddio}
 T {M4_1} 2300 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2340 0 0 0 {name=M4_1
 L=0.5
-W=1.5
+W=3
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -198,7 +198,7 @@ C {lab_pin.sym} 2360 0 0 1 {name=l40 lab=vddio}
 T {M5_1} 2560 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 0 0 0 {name=M5_1
 L=1
-W=2
+W=8
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -217,7 +217,7 @@ C {lab_pin.sym} 2620 0 0 1 {name=l44 lab=vddio}
 T {M6_1} 2820 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2860 0 0 0 {name=M6_1
 L=0.5
-W=1.5
+W=3
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"

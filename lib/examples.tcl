@@ -37,7 +37,7 @@ set guard_cells {
     ratioed_det_p {ratioed_inverter {nw 4 nl 0.5 nnf 1 pw 1 pl 0.5 pnf 2 pullup starved cascode 1 cw 1 cl 0.5}}
     ratioed_det_n {ratioed_inverter {nw 4 nl 0.5 nnf 2 pw 1 pl 0.5 pnf 2 pullup starved cascode 1 cw 1 cl 0.5}}
     cmp_pair {centroid_pair {w 4 l 0.5 nf 1 units_a 8 units_b 4 rows 1}}
-    cmp_load {cascode_mirror {form pmos ratio 1 ref_units 2 rows 1 w 2 l 1 nf 1 cw 1.5 cl 0.5}}
+    cmp_load {cascode_mirror {form pmos ratio 1 ref_units 2 rows 1 w 8 l 1 nf 1 cw 3 cl 0.5}}
     bias_sink {cascode_mirror {form nmos ratio 1 ref_units 2 rows 1 w 2 l 4 nf 1 cw 2 cl 2}}
     bias_r1 {trim_string {form nmos w 1.41 l 3.5 head 32 sw_w 6 sw_l 0.5 rows 4}}
     bias_r2 {trim_string {form nmos w 0.69 l 13 head 32 sw_w 1.5 sw_l 0.5 rows 3}}
