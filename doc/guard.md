@@ -90,16 +90,20 @@ The tail shares the detector's bias diode and is never switched. While arm is lo
 | mp_tail | tail, 30 times the bias diode | pfet_g5v0d10v5 | 30 | 0.5 |
 | mn_sa, mn_sb | fold sinks | nfet_g5v0d10v5 | 18 | 0.5 |
 | mn_ca, mn_cb | fold cascodes | nfet_g5v0d10v5 | 4 | 0.5 |
-| cmp_load | cascoded mirror, 2 reference and 2 output units, 2 dummies | pfet_g5v0d10v5 | 2 (mirror), 1.5 (cascode) | 1, 0.5 |
+| cmp_load | cascoded mirror, 2 reference and 2 output units, 2 dummies | pfet_g5v0d10v5 | 8 (mirror), 3 (cascode) | 1, 0.5 |
 | mp_bn, mn_bn | vbn branch, 20 uA into a W = 2 diode | pfet / nfet_g5v0d10v5 | 4 / 2 | 0.5 |
 | mn_out_off | holds cmp_out low while disarmed | nfet_g5v0d10v5 | 1 | 0.5 |
+
+Each side of the load carries its sink current less its half of the tail, nominally 36 - 15 = 21 times the bias current at the trip. The load is sized for the hot, slow corners with vddio at 2.97 V. At ss_hot_low, with the 6.73 uA that the bias block gives there at trim code 6, each side carries about 100 uA (194 uA in each sink, 94 uA in each half of the pair). The mirror's VSG sets the diode node xa, which must leave the fold cascode and sink on the padp side in saturation. On the output side the mirror units and the cascodes above them share what lies between vddio and cmp_out at its trip, half of vddio. With mirror units of W = 8 and cascode units of W = 3, an ngspice op on the deck of the cmp bench's ss_hot_low run at 6.73 uA, with padp - padn at the trip (144.8 mV), at commit dc4aea1, has xa at 1.43 V, 0.73 V across the output mirror units (vdsat 0.57 V) and 0.76 V across the output cascodes (vdsat 0.67 V). The PMOS cascode gate vcp comes from mp_cpb and the long diode mp_cpt on about 4 uA from mn_cp and sits at 0.46 V there.
+
+Over the 45 corners of signoff/guard_pvt.limits.toml and bias currents of 4, 5, 6.73 and 7.5 uA the skew runs from 55.2 mV (fs_cold_low, 4 uA, 0.3 V common mode) to 163.8 mV (ss_hot_high, 7.5 uA, 0 V common mode), from `signoff sim signoff/guard_pvt.toml cmp --samples 0 --at ibias_ua=4,5,6.73,7.5` at commit dc4aea1. It grows with temperature and bias current as the pair's own overdrive does. In 40 mismatch samples at tt it runs from 56.1 to 116.3 mV at 5 uA and from 84.1 to 146.9 mV at 7.5 uA (`signoff sim signoff/guard.toml cmp --at ibias_ua=5,7.5`, same commit). The cmp testbench takes its ideal current out of ibias_det from the parameter ibias_ua (5 uA unless set), and the case cmp-hot-low-skew of tests/cmp.test runs it at ss_hot_low with 6.73 uA.
 
 The fire path is an inverter skewed to switch low (N 3, P 0.42) after cmp_out and a NOR2 of its output and ready_b (N 0.84, P 6), which drives fire2. The rest of the comparator is gates of minimum size:
 
 - The ready gate sets a latch when the comparator has been armed for about 16 ns, cmp_out is low and both pads are in SE0 (NOR2 of dp and dn). The 16 ns come from arm_wait, which falls through a W = 0.42, L = 20 NMOS into a MOS capacitor, so ready waits for the bias to settle. A comparator that wakes with padp already above padn is never seen low and never fires. arm low or pgood low clears the latch.
 - The end latch is set by fire2 and cleared by clear or by pgood low.
 
-A square-law estimate gives the skew from the unit ratio. At the trip each side carries half the tail, so Vov = sqrt(I_tail / (beta n)) for n units, and the skew is the difference of the two overdrives. tests/cmp.test takes the tail current and beta of one padn unit (gm squared over twice its drain current) from an operating point at the trip at tt. In the CI run at commit 5f0af15 it gave 91.4 mV by hand against 96.8 mV simulated (118.1 uA of tail, beta 0.303 mA/V2), within the 30% allowed.
+A square-law estimate gives the skew from the unit ratio. At the trip each side carries half the tail, so Vov = sqrt(I_tail / (beta n)) for n units, and the skew is the difference of the two overdrives. tests/cmp.test takes the tail current and beta of one padn unit (gm squared over twice its drain current) from an operating point at the trip at tt. In `tclsh tests/run.tcl -suite tests/cmp.test` at commit dc4aea1 it gave 91.3 mV by hand against 90.1 mV simulated (118.1 uA of tail, beta 0.304 mA/V2), within the 30% allowed.
 
 ## Bias block
 
