@@ -15,12 +15,12 @@ set biasDefaults {
 }
 
 # Most cases hold clk at 0 V and run the search's trials at a 1 ns step.
-# The stand-in replica ignores clk, and the clock's edges and the 50 ps
+# The stand-in replica ignores clk, and the clock's edges and the 200 ps
 # step would otherwise set the time step of every run. The known answers
 # run the bench as it is netlisted.
 set biasQuickEdits {
     {^vclk clk 0 .*} {vclk clk 0 0}
-    {^set trim_tran = "tran 50p 130n"$} {set trim_tran = "tran 1n 130n"}
+    {^set trim_tran = "tran 200p 130n"$} {set trim_tran = "tran 1n 130n"}
 }
 
 # Every include of a project file is written into the deck, as signoff
@@ -511,19 +511,24 @@ test bias-frozen-code {every place that freezes the trim code holds the same cod
 # the reference within 1% of its operating point. No locked row holds
 # these figures.
 set biasCorners {tt ss_cold_low ff_hot_high}
+set biasPvtCorners {sf_cold_low sf_cold_split_down}
 
+# One `signoff sim` of the PVT configuration runs the CI corners and the sf
+# corners below together, so that the runs share the cores.
 proc biasSimLogs {} {
-    global root biasCorners biasSimLogs
+    global root biasCorners biasPvtCorners biasSimLogs
     if {[info exists biasSimLogs]} {
         return $biasSimLogs
     }
     set folder [file join $root build test bias_sim]
     file delete -force $folder
     file mkdir $folder
-    exitCode signoff sim [file join $root signoff guard.toml] bias > [file join $folder sim.out] 2>@1
+    set corners [concat $biasCorners $biasPvtCorners]
+    exitCode signoff sim [file join $root signoff guard_pvt.toml] bias --corner [join $corners ,] \
+        --out [file join $folder sim] > [file join $folder sim.out] 2>@1
     set biasSimLogs [dict create]
-    foreach corner $biasCorners {
-        set log [file join $root build signoff guard.sim.bias spec bias $corner command.log]
+    foreach corner $corners {
+        set log [file join $folder sim spec bias $corner command.log]
         dict set biasSimLogs $corner [expr {[file exists $log] ? [readText $log] : {}}]
     }
     return $biasSimLogs
@@ -553,28 +558,8 @@ foreach corner $biasCorners {
 # that the search finds, and pgood must stay high in the vddio sweep from
 # 100 mV under the specification's lowest vddio upwards. The start-up is
 # held to 5% in both supply orders, as at the CI corners.
-set biasPvtCorners {sf_cold_low sf_cold_split_down}
-
-proc biasPvtLogs {} {
-    global root biasPvtCorners biasPvtLogs
-    if {[info exists biasPvtLogs]} {
-        return $biasPvtLogs
-    }
-    set folder [file join $root build test bias_pvt]
-    file delete -force $folder
-    file mkdir $folder
-    exitCode signoff sim [file join $root signoff guard_pvt.toml] bias --corner [join $biasPvtCorners ,] \
-        -j 2 --out [file join $folder sim] > [file join $folder sim.out] 2>@1
-    set biasPvtLogs [dict create]
-    foreach corner $biasPvtCorners {
-        set log [file join $folder sim spec bias $corner command.log]
-        dict set biasPvtLogs $corner [expr {[file exists $log] ? [readText $log] : {}}]
-    }
-    return $biasPvtLogs
-}
-
 proc biasPvtValues {corner name} {
-    set log [dict get [biasPvtLogs] $corner]
+    set log [dict get [biasSimLogs] $corner]
     set values [figureValue [logFigures $log] $name]
     if {$values eq "missing"} {
         error "$corner printed no $name: [lsearch -all -inline -regexp [split $log \n] {^error}]"
