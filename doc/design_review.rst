@@ -209,3 +209,18 @@ Faults that our runs found in the testbenches rather than in the plan. Each has 
      - high
      - The guard's top holds no core device. The level shifters' input inverters and the pgood_lv inverter are g5v0d10v5 devices on vdd, and the replica waits for the FSM, whose issue must settle the conflict between the corner and the limit (plan:block:trimcal, plan:block:fsm).
      - device_stress and device_stress_traffic on the schematic, at the three CI corners in CI.
+   * - R6
+     - At sf_cold_low, on the extracted MIM array, the search ended at code 10, where the untrimmed rd dropped 0.46 V and pgood stayed low.
+     - high
+     - rd is a copy of R1 on the code.
+     - bias-pvt-* in tests/bias.test, in CI.
+   * - R7
+     - With the calibrated 6.73 uA at ss_hot_low the comparator's load mirror needed 2.5 V, and the skew reached 316 mV.
+     - high
+     - Load units four times as wide.
+     - cmp-hot-low-skew in tests/cmp.test, in CI.
+   * - R8
+     - In a 100 us vddio ramp at tt pgood rose with vddio below 2 V, which the notes placed at ss_cold_low only.
+     - low
+     - doc/guard.md says so.
+     - Not covered by a test.

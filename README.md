@@ -24,6 +24,7 @@ The guard's top schematic (cells/guard.sch) holds the detector, upper detector, 
 
     make           # draw every layout, netlist every schematic, print the library's and the testbench's figures at tt
     make test      # the project's own tests (one suite a CPU), then sign-off of the library and of the guard
+    make extracted # extract the guard's drawn cells that the bias and trimcal testbenches take (make test does it)
     make bench     # the disabled testbench at the three CI corners, both rise times and three TX resistances
     make plots     # pad waveforms for doc/bench.md (needs rsvg-convert from Debian's librsvg2-bin)
     make trim-plot # resistance against code of both trim strings at the three corners, for doc/library.md (needs rsvg-convert)

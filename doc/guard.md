@@ -16,7 +16,7 @@ The guard's top schematic is cells/guard.sch. It holds the detector block (cells
 
 The fire signals are the nets fire1 (scenario 1) and fire2 (scenario 2), labelled in the top cell. So are the level-down copies of the detector outputs for the FSM (lowp, lown), the upper detector outputs (high_p, high_n, driven), the comparator's own output and ready state (cmp_out, cmp_ready), its end latch (end_latch), the detector bias (ibias_det), the power-good hold and its level-down copy (pgood, pgood_lv), the vdd detector's output (vdd_ok) and the level-shifted trim code (tio[5:0]).
 
-Until the legs are in, the system testbench's whole-guard decks and the test decks of the whole guard run at trim code 27, the code that the search finds at tt. The bias current then follows the strings' corner (about +26% and -22% of RC at ss_cold_low and ff_hot_high), where a searched code would follow the MIM.
+Until the legs are in, the system testbench's whole-guard decks and the test decks of the whole guard run at trim code 18, the code that the search finds at tt with the drawn cells from their extractions. The bias current then follows the strings' corner (5.31 uA at ss_cold_low and 6.73 uA at ff_hot_high against 5.97 uA at tt), where a searched code would follow the MIM.
 
 ## Detector block
 
@@ -94,16 +94,16 @@ The tail shares the detector's bias diode and is never switched. While arm is lo
 | mp_bn, mn_bn | vbn branch, 20 uA into a W = 2 diode | pfet / nfet_g5v0d10v5 | 4 / 2 | 0.5 |
 | mn_out_off | holds cmp_out low while disarmed | nfet_g5v0d10v5 | 1 | 0.5 |
 
-Each side of the load carries its sink current less its half of the tail, nominally 36 - 15 = 21 times the bias current at the trip. The load is sized for the hot, slow corners with vddio at 2.97 V. At ss_hot_low, with the 6.73 uA that the bias block gives there at trim code 6, each side carries about 100 uA (194 uA in each sink, 94 uA in each half of the pair). The mirror's VSG sets the diode node xa, which must leave the fold cascode and sink on the padp side in saturation. On the output side the mirror units and the cascodes above them share what lies between vddio and cmp_out at its trip, half of vddio. With mirror units of W = 8 and cascode units of W = 3, an ngspice op on the deck of the cmp bench's ss_hot_low run at 6.73 uA, with padp - padn at the trip (144.8 mV), at commit dc4aea1, has xa at 1.43 V, 0.73 V across the output mirror units (vdsat 0.57 V) and 0.76 V across the output cascodes (vdsat 0.67 V). The PMOS cascode gate vcp comes from mp_cpb and the long diode mp_cpt on about 4 uA from mn_cp and sits at 0.46 V there.
+Each side of the load carries its sink current less its half of the tail, nominally 36 - 15 = 21 times the bias current at the trip. The load is sized for the hot, slow corners with vddio at 2.97 V. At ss_hot_low, with the 6.73 uA that the bias block gives there at trim code 6, each side carries about 100 uA (194 uA in each sink, 94 uA in each half of the pair). The mirror's VSG sets the diode node xa, which must leave the fold cascode and sink on the padp side in saturation. On the output side the mirror units and the cascodes above them share what lies between vddio and cmp_out at its trip, half of vddio. With mirror units of W = 8 and cascode units of W = 3, an ngspice op on the deck of the cmp bench's ss_hot_low run at 6.73 uA, with padp - padn at the trip (144.8 mV), at commit 15f25c7, has xa at 1.43 V, 0.73 V across the output mirror units (vdsat 0.57 V) and 0.76 V across the output cascodes (vdsat 0.67 V). The PMOS cascode gate vcp comes from mp_cpb and the long diode mp_cpt on about 4 uA from mn_cp and sits at 0.46 V there.
 
-Over the 45 corners of signoff/guard_pvt.limits.toml and bias currents of 4, 5, 6.73 and 7.5 uA the skew runs from 55.2 mV (fs_cold_low, 4 uA, 0.3 V common mode) to 163.8 mV (ss_hot_high, 7.5 uA, 0 V common mode), from `signoff sim signoff/guard_pvt.toml cmp --samples 0 --at ibias_ua=4,5,6.73,7.5` at commit dc4aea1. It grows with temperature and bias current as the pair's own overdrive does. In 40 mismatch samples at tt it runs from 56.1 to 116.3 mV at 5 uA and from 84.1 to 146.9 mV at 7.5 uA (`signoff sim signoff/guard.toml cmp --at ibias_ua=5,7.5`, same commit). The cmp testbench takes its ideal current out of ibias_det from the parameter ibias_ua (5 uA unless set), and the case cmp-hot-low-skew of tests/cmp.test runs it at ss_hot_low with 6.73 uA.
+Over the 45 corners of signoff/guard_pvt.limits.toml and bias currents of 4, 5, 6.73 and 7.5 uA the skew runs from 55.2 mV (fs_cold_low, 4 uA, 0.3 V common mode) to 163.8 mV (ss_hot_high, 7.5 uA, 0 V common mode), from `signoff sim signoff/guard_pvt.toml cmp --samples 0 --at ibias_ua=4,5,6.73,7.5` at commit 15f25c7. It grows with temperature and bias current as the pair's own overdrive does. In 40 mismatch samples at tt it runs from 56.1 to 116.3 mV at 5 uA and from 84.1 to 146.9 mV at 7.5 uA (`signoff sim signoff/guard.toml cmp --at ibias_ua=5,7.5`, same commit). The cmp testbench takes its ideal current out of ibias_det from the parameter ibias_ua (5 uA unless set), and the case cmp-hot-low-skew of tests/cmp.test runs it at ss_hot_low with 6.73 uA.
 
 The fire path is an inverter skewed to switch low (N 3, P 0.42) after cmp_out and a NOR2 of its output and ready_b (N 0.84, P 6), which drives fire2. The rest of the comparator is gates of minimum size:
 
 - The ready gate sets a latch when the comparator has been armed for about 16 ns, cmp_out is low and both pads are in SE0 (NOR2 of dp and dn). The 16 ns come from arm_wait, which falls through a W = 0.42, L = 20 NMOS into a MOS capacitor, so ready waits for the bias to settle. A comparator that wakes with padp already above padn is never seen low and never fires. arm low or pgood low clears the latch.
 - The end latch is set by fire2 and cleared by clear or by pgood low.
 
-A square-law estimate gives the skew from the unit ratio. At the trip each side carries half the tail, so Vov = sqrt(I_tail / (beta n)) for n units, and the skew is the difference of the two overdrives. tests/cmp.test takes the tail current and beta of one padn unit (gm squared over twice its drain current) from an operating point at the trip at tt. In `tclsh tests/run.tcl -suite tests/cmp.test` at commit dc4aea1 it gave 91.3 mV by hand against 90.1 mV simulated (118.1 uA of tail, beta 0.304 mA/V2), within the 30% allowed.
+A square-law estimate gives the skew from the unit ratio. At the trip each side carries half the tail, so Vov = sqrt(I_tail / (beta n)) for n units, and the skew is the difference of the two overdrives. tests/cmp.test takes the tail current and beta of one padn unit (gm squared over twice its drain current) from an operating point at the trip at tt. In `tclsh tests/run.tcl -suite tests/cmp.test` at commit 15f25c7 it gave 91.3 mV by hand against 90.1 mV simulated (118.1 uA of tail, beta 0.304 mA/V2), within the 30% allowed.
 
 ## Bias block
 
@@ -114,7 +114,7 @@ The bias block (cells/bias.sch) sinks the detector's bias current out of ibias_d
 | en | input | 1.8 V | turns the reference on, through a level shifter held low while vdd is absent |
 | tio[5:0] | input | 3.3 V | trim code from trim_shift |
 | ibias_det | inout | 3.3 V | current drawn out of the detector's bias diode |
-| pgood | output | 3.3 V | power-good, high once both supplies are up and the reference has settled, low while en is low |
+| pgood | output | 3.3 V | power-good, high once both supplies are up and the reference has settled, for supply ramps of 1 us, and low while en is low. In a slower vddio ramp it can rise for a while before vddio reaches its range |
 | pgood_lv | output | 1.8 V | level-down copy of pgood, the replica's reset |
 | vdd_ok | output | 3.3 V | high while vdd is up, holds the level shifters of trim_shift and trimcal |
 | vddio, vdd, vss | supply | | |
@@ -143,16 +143,20 @@ pgood rises once a raw condition has held for a delay, and falls as soon as the 
 
 - The raw condition is the AND of en (level-shifted), vdd_ok and supply_ok.
 - vdd_ok comes from mnv, an NMOS with its gate on vdd, against three W = 0.42, L = 20 PMOS in series from vddio, so it turns on near the NMOS threshold. mcvx, a PMOS capacitor from the detector node to vddio, makes that node follow a vddio ramp. Without it the weak pull-up lagged the ramp and vdd_ok read high with vdd absent.
-- supply_ok compares a half-current copy of the core's diode branch, whose source sits about 0.3 V higher (rd, 130 um of res_high_po 0.35, over its own PNP), with a fixed fraction of the core current. The copy's PMOS leaves saturation before the core's mpa does, so supply_ok falls before the core runs short of headroom.
+- supply_ok compares a half-current copy of the core's diode branch with a fixed fraction of the core current. The copy's source sits above its own PNP by the drop across xrd, a copy of bias_r1 on the same code, which carries the copy's current and that of its mirror (mnx2). Both strings follow the same law in the code, so the drop is a fixed fraction of the reference voltage, about 0.21 V at every corner and code, and no longer grows with the res corner and the trimmed current. In DC sweeps of vddio from 2.0 V at codes 0, 6, 9, 18, 36 and 63 and all 45 corners of signoff/guard_pvt.toml (scratch runs of the bias testbench at commit 0422318, not kept), supply_ok fell at 2.73 V at most (sf, -40 C, code 0), so pgood holds at the lowest vddio of the specification at every code with 0.24 V to spare. In 12 mismatch samples at sf_cold_low and code 0 (same scratch runs) it fell at 2.75 V at most. The check now falls near the point where the core itself runs short. At tt and code 18 the core current is 5% low at 2.47 V and supply_ok falls at 2.40 V.
 - The delay is a MOS capacitor (W = L = 8) charged by a copy of the core current of about 0.2 uA and discharged at once while the raw condition is false. It lasts about 0.8 us at tt and covers the reference's settling.
 
 The en level shifter and those of trim_shift and trimcal are held low by vdd_ok, so they are defined while vdd is absent. en low switches the core off (vbp to vddio, vbn to vss) and cuts the start-up's pull-up, so the block draws only the vdd detector's current and leakage. A bias-off request from the legs comes with the legs.
 
-Below its knee the reference can sit in a low-current state. In a DC sweep of vddio upwards at ss_cold_low it stayed there from about 2.35 V to 2.45 V, at about 40% of its current, with supply_ok reading high, because every copy of the current is scaled down with it. At 2.5 V the core takes its proper state, supply_ok falls and the delay starts again, and pgood stays high from about 2.7 V upwards (bias.pg_vddio_v). In a ramp slower than the delay pgood can therefore rise for a while at about 2.4 V at ss_cold_low, 0.5 V below the lowest vddio of the specification. The 1 us ramps of the testbench do not show it.
+Below its knee the reference can sit in a low-current state, in which supply_ok reads high, because every copy of the current that it compares is scaled down with the core. With the schematic MIM array at ss_cold_low (commit 3215870), a DC sweep of vddio upwards left the reference there from about 2.35 V to 2.45 V at about 40% of its current, and pgood stayed high only from about 2.7 V upwards. In a slow vddio ramp pgood can rise before vddio reaches its range, at tt as well as at ss_cold_low. At tt, with vdd up first and vddio ramped from 0 to 3.3 V over 100 us, pgood rose at 60.2 us with vddio at 1.92 V, far under the specification's lowest vddio of 2.97 V (a scratch run of the testbench at commit 0422318, not kept). The 1 us ramps of the testbench do not show it.
+
+At sf, -40 C and code 9 the low state also holds at the corner's own vddio of 2.97 V. The vdd-first start-up of the testbench at sf_cold_low and sf_cold_split_down ends its 6 us run with the reference at 40% of its current and both PNPs nearly off (na 0.44 V), while pgood is high. The earlier supply check ends the same run in the same state (a scratch run at code 9, not kept). Both cases are listed misses (tests/misses, plan:bias:startup_vdd_first).
 
 ### Testbench
 
 The testbench (benches/bias/) holds trim_shift, bias and trimcal, with the detector's bias diode as the load on ibias_det through an ammeter. trim[5:0], en and cal follow vdd, as vdd-domain inputs would. The trim search (benches/trimcal/search.control) first sets the code from slow, then the deck measures at that code.
+
+signoff keeps a block without layout on its schematic down to its drawn cells, so the replica's MIM array would lack the wiring capacitance of its layout (doc/library.md, MIM array). The bias and trimcal benches therefore run as commands (benches/extracted.tcl). The script takes signoff's corner header and netlist, puts the extractions of bias_r1, bias_r2, bias_sink, rc_string and mim_array_small in place of their schematics (`make extracted` writes them to build/extracted with `signoff extract`) and runs the deck. pnp_bias_large and the blocks themselves stay schematic.
 
 | Figure | Definition |
 | --- | --- |
@@ -170,27 +174,29 @@ The deck stops with an error when pgood is not high with en high or not low with
 
 ### Figures
 
-The figures below come from `signoff sim signoff/guard.toml bias` (the three CI corners) and `signoff sim signoff/guard_pvt.toml bias --corner CORNER` (the four crossings), on the schematic, at commit 8238286. The tcltest case bias-corner-* of tests/bias.test runs the first command in CI.
+The three CI corners and the two sf corners come from the one `signoff sim signoff/guard_pvt.toml bias --corner ...` of tests/bias.test in `.ci/run` at commit 7f24436, and the four crossings from `signoff sim signoff/guard_pvt.toml bias --corner CORNER` at commit cc95cfe, whose search stepped 50 ps and found the same codes at the CI corners. All take the drawn cells from their extractions.
 
 | Corner | trim_code | idet_ua | idet_frozen_ua | i_en_ua | i_dis_ua | pg_vddio_v | pg_vdd_v | startup_err_pct, vddio first / vdd first | pgood_us |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 27 | 5.035 | 5.035 | 24.07 | 0.520 | 2.54 | 1.064 | 0.195 / 0.024 | 3.65 / 3.84 |
-| ss_cold_low | 16 | 5.528 | 4.479 | 25.69 | 0.428 | 2.82 | 1.142 | 0.058 / 12.14 | 3.84 / 4.98 |
-| ff_hot_high | 44 | 4.359 | 5.662 | 21.32 | 0.655 | 2.12 | 0.953 | 0.274 / 0.111 | 3.68 / 4.22 |
-| ss_cold_low_rclow | 52 | 4.169 | 5.974 | 19.83 | 0.428 | 2.58 | 1.142 | 0.098 / 5.14 | 3.87 / 5.20 |
-| ss_hot_low_rclow | 45 | 4.335 | 5.705 | 20.35 | 0.294 | 2.16 | 1.007 | 0.314 / 0.048 | 3.95 / 4.25 |
-| ff_hot_high_rchigh | 11 | 5.884 | 4.244 | 28.23 | 0.655 | 2.44 | 0.953 | 0.339 / -0.062 | 3.50 / 3.87 |
-| ff_cold_high_rchigh | 15 | 5.612 | 4.452 | 27.67 | 0.931 | 2.80 | 1.086 | 0.071 / 0.015 | 3.42 / 3.58 |
+| tt | 18 | 5.972 | 5.972 | 28.33 | 0.520 | 2.40 | 1.064 | 0.776 / -0.356 | 3.44 / 4.81 |
+| ss_cold_low | 9 | 6.494 | 5.305 | 30.31 | 0.428 | 2.62 | 1.142 | 0.486 / -0.438 | 3.59 / 3.83 |
+| ff_hot_high | 29 | 5.472 | 6.726 | 26.38 | 0.654 | 2.04 | 0.953 | 0.424 / -0.071 | 3.49 / 3.94 |
+| sf_cold_low | 9 | 6.395 | 5.223 | 29.98 | 0.449 | 2.68 | 0.973 | 0.743 / -50.50 | 3.44 / 5.15 |
+| sf_cold_split_down | 9 | 6.395 | 5.223 | 29.98 | 0.449 | 2.68 | 0.988 | 0.737 / -50.34 | 3.32 / 5.15 |
+| ss_cold_low_rclow | 37 | 5.096 | 7.075 | 24.03 | 0.428 | 2.56 | 1.142 | 0.233 / 0.007 | 3.70 / 3.86 |
+| ss_hot_low_rclow | 32 | 5.248 | 6.771 | 24.50 | 0.297 | 2.04 | 1.007 | 0.341 / -0.337 | 3.82 / 4.20 |
+| ff_hot_high_rchigh | 6 | 6.693 | 5.036 | 31.94 | 0.664 | 2.08 | 0.953 | 0.797 / -0.566 | 3.35 / 3.94 |
+| ff_cold_high_rchigh | 9 | 6.457 | 5.272 | 31.54 | 0.931 | 2.56 | 1.086 | 1.301 / 0.341 | 3.14 / 4.59 |
 
-The detector current over the three CI corners and the four crossings runs from 4.169 (ss_cold_low_rclow) to 5.884 (ff_hot_high_rchigh) uA, a ratio of 1.41, under the 1.5 that would be a finding but close to it. The crossings set the ends, because the trimmed current follows the MIM: ff_hot_high_rchigh has high MIM and ss_cold_low_rclow low. At the code frozen at 27 the CI corners alone spread from 4.48 to 5.66 uA, and the trim reverses their order, so ss_cold_low, with its high MIM, gets the most current once trimmed. sweep_err_pct is under 0.04% in magnitude at every corner, so no slow ramp left the reference in its low state at the corner's vddio.
+The detector current over the three CI corners and the four crossings runs from 5.096 (ss_cold_low_rclow) to 6.693 (ff_hot_high_rchigh) uA, a ratio of 1.31. The crossings set the ends, because the trimmed current follows the MIM: ff_hot_high_rchigh has high MIM and ss_cold_low_rclow low. At the code frozen at 18 the CI corners alone spread from 5.31 to 6.73 uA, and the trim reverses their order, so ss_cold_low, with its high MIM, gets the most current once trimmed. sweep_err_pct is under 0.05% in magnitude at every corner, so no slow ramp left the reference in its low state at the corner's vddio. At all 45 corners of signoff/guard_pvt.toml (`signoff sim signoff/guard_pvt.toml bias` at commit cc95cfe) pgood was high at the searched code and pg_vddio_v was 2.68 V at most (sf, -40 C). The codes found run from 6 (ss, sf and ff at 125 C with high passives) to 37, and the detector current from 5.04 to 6.86 uA, a ratio of 1.36.
 
-The vdd-first start-up at ss_cold_low misses the 5% that the start-up must hold, and so does ss_cold_low_rclow (5.14%). The reference starts as vddio passes about 2.8 V, falls back to about 0.1 uA once vddio is up and is restarted, and then climbs from about 1 uA over 1.3 us. The supply check, whose reference falls with the core, reads good during the climb, so pgood rises at 4.98 us with the current 12.1% above its final value. Widening mnb to 1.5 and 2 times mna gave 9.5% and -5.5% and moved pg_vddio_v up to 2.86 and 2.92 V. The row is on signoff/pending (plan:bias:startup_vdd_first) and the case is a listed miss.
+The vdd-first start-up at sf_cold_low and sf_cold_split_down misses the 5% that the start-up must hold (Power-good hold), and everywhere else in the table both orders settle within 1.3%. In the same PVT run the vdd-first start-up missed at 13 of the 45 corners, all at -40 C. It read 5.6 to 13.5% at tt_cold and ff_cold, about -50% at sf_cold_low and sf_cold_split_down and -61% at ss_cold_high and ss_cold_split_up, and at fs_cold_high pgood did not rise exactly once. The vddio-first start-up held within 1.9% at every corner.
 
-The block's static current is i_en_ua less idet_ua (the detector diode's), 19.0, 20.2 and 17.0 uA at tt, ss_cold_low and ff_hot_high, within the 30 uA that the idle budget gives the bias core and its mirror references. With en low the testbench draws 0.29 to 0.93 uA, nearly all from vddio through the vdd detector's pull-up and leakage, under the 1 uA of the stretch row disabled_leakage, which the idle testbench will judge on the whole guard.
+The block's static current is i_en_ua less idet_ua (the detector diode's), 22.4, 23.8 and 20.9 uA at tt, ss_cold_low and ff_hot_high, within the 30 uA that the idle budget gives the bias core and its mirror references. With en low the testbench draws 0.30 to 0.93 uA, nearly all from vddio through the vdd detector's pull-up and leakage, under the 1 uA of the stretch row disabled_leakage, which the idle testbench will judge on the whole guard.
 
 ### Hand calculation
 
-tests/bias.test (case bias-hand-dvbe) takes the block alone at tt and code 27 and holds a copy of R1 at the voltages that the block's R1 sees, so the copy's current is R1's. The delta-VBE term by hand is (kT/q) ln 24 = 82.20 mV over 59 units of 1083.7 ohm (63.94 kohm), 1.2857 uA. The simulated term, V(na) - V(qe) over the simulated R1, is 83.80 mV over 64.47 kohm, 1.2998 uA, 1.1% above the hand figure. R1 carries 1.538 uA in all, because mnb's extra width puts nb 15.35 mV above na. The case fails beyond 10%, so a wrong PNP ratio (ln 8 in place of ln 24 is 35% off) or a factor of 2 in R1 would fail it.
+tests/bias.test (case bias-hand-dvbe) takes the block alone at tt and code 18 and holds a copy of R1 at the voltages that the block's R1 sees, so the copy's current is R1's. The delta-VBE term by hand is (kT/q) ln 24 = 82.20 mV over 50 units of 1083.7 ohm (54.18 kohm), 1.5171 uA. The simulated term, V(na) - V(qe) over the simulated R1, is 83.80 mV over 54.84 kohm, 1.5280 uA, 0.7% above the hand figure. R1 carries 1.826 uA in all, because mnb's extra width puts nb 16.35 mV above na. The case fails beyond 10%, so a wrong PNP ratio (ln 8 in place of ln 24 is 35% off) or a factor of 2 in R1 would fail it.
 
 ## RC replica
 
@@ -265,7 +271,7 @@ Every device on vddio or on a 3.3 V signal is g5v0d10v5. The core inverters of t
 
 ### Testbench
 
-The testbench (benches/trimcal/) holds trim_shift and trimcal. It drives trim[5:0] at vdd from `.param trim_code`, the vdd_ok of both blocks from one source at vddio, rst_b from a source at vdd, clk at 48 MHz and cal high from 2 ns. Its first control block hands `tran 200p 130n` and v(slow) to the project's trim search (benches/trimcal/search.control). At the code found, and then at the code frozen at its tt value (`.param trim_frozen=27`), the deck runs 225 ns and reads the time constant from the decay itself, as the time between rc crossing v0 e^-0.5 and v0 e^-1.5, where v0 is rc 1 ns before the precharge gate rises through vddio/2. The deck stops with an error if the precharge gate falls a second time while cal is high.
+The testbench (benches/trimcal/) holds trim_shift and trimcal, with rc_string and mim_array_small from their extractions as in the bias testbench. It drives trim[5:0] at vdd from `.param trim_code`, the vdd_ok of both blocks from one source at vddio, rst_b low for the first nanosecond and then at vdd, so that the slow latch starts reset, clk at 48 MHz and cal high from 2 ns. Its first control block hands `tran 200p 130n` and v(slow) to the project's trim search (benches/trimcal/search.control). At the code found, and then at the code frozen at its tt value (`.param trim_frozen=18`), the deck runs 225 ns and reads the time constant from the decay itself, as the time between rc crossing v0 e^-0.5 and v0 e^-1.5, where v0 is rc 1 ns before the precharge gate rises through vddio/2. The deck stops with an error if the precharge gate falls a second time while cal is high.
 
 | Figure | Definition |
 | --- | --- |
@@ -274,25 +280,25 @@ The testbench (benches/trimcal/) holds trim_shift and trimcal. It drives trim[5:
 | trimcal.tau_frozen_ns, trimcal.err_frozen_pct | the same at trim_frozen |
 | trimcal.idle_vdd_na, trimcal.idle_vddio_na | supply currents at the operating point before cal rises |
 
-The figures below come from `signoff sim signoff/guard.toml trimcal --corner tt`, and the same with `--corner ss_cold_low` and `--corner ff_hot_high`, on the schematic, run at commit 3215870. Each run took 19 to 22 s on one core, and `signoff sim signoff/guard.toml trimcal`, which runs all three, gave the same figures.
+The figures below come from `signoff sim signoff/guard.toml trimcal`, with rc_string and mim_array_small from their extractions, as tests/trimcal.test runs it in `.ci/run` at commit 7f24436.
 
 | Corner | trim_code | tau_ns | err_pct | tau_frozen_ns | err_frozen_pct | idle vdd / vddio (nA) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 27 | 59.713 | -0.66 | 59.713 | -0.66 | 1.94 / 0.21 |
-| ss_cold_low | 16 | 60.269 | 0.26 | 75.896 | 26.26 | 0.18 / 0.11 |
-| ff_hot_high | 44 | 59.031 | -1.80 | 46.547 | -22.57 | 1144 / 27.9 |
+| tt | 18 | 59.347 | -1.27 | 59.347 | -1.27 | 0.26 / 0.21 |
+| ss_cold_low | 9 | 59.301 | -1.35 | 73.677 | 22.57 | 0.18 / 0.11 |
+| ff_hot_high | 29 | 59.679 | -0.72 | 47.618 | -20.78 | 21.3 / 27.9 |
 
-The search keeps the largest code whose verdict is low, so the found time constant normally lies up to one code below the target. A code moves it by about 1 ns at tt. A decay read between v0 e^-0.1 and v0 e^-0.6, before the strobe, gave the same time constant to within 0.2% at all three corners in scratch runs at the found codes (not kept), so the strobe's kickback does not disturb the figure. In scratch runs of the sequence above at the found codes (not kept) the release lagged its clk edge by 0.39 to 0.73 ns and the strobe by 0.42 to 0.78 ns, so the strobe came 41.68 to 41.72 ns after the release, against 41.67 ns for two periods. A strobe 48 ps late lets a time constant up to about 0.1% above the target read as fast, so it explains only part of the 0.26% by which ss_cold_low settled above the target.
+The search keeps the largest code whose verdict is low, so the found time constant lies up to one code below the target. A code moves it by about 1.1 ns at tt. With the schematic of mim_array_small (commit 3215870, scratch runs not kept), a decay read between v0 e^-0.1 and v0 e^-0.6, before the strobe, gave the same time constant to within 0.2% at all three corners, so the strobe's kickback does not disturb the figure. In the same runs the release lagged its clk edge by 0.39 to 0.73 ns and the strobe by 0.42 to 0.78 ns, so the strobe came 41.68 to 41.72 ns after the release, against 41.67 ns for two periods.
 
-The tt code is 27, not the 35 that the MIM alone predicts, because the string's own poly capacitance and the devices at rc add to the node. At tt the deck read 30.61 ns at code 0 and 66.24 ns at code 35 (fixed codes, scratch runs not kept). Against the hand resistance below these are 442 fF and 464 fF, and the found code 27 gives 474 fF. We attribute the excess at code 27 to the bit-5 switch, which is shorted there and sits highest on the string, where its gate drive is least, but that was not simulated separately. The found codes leave 16 codes to code 0 at ss_cold_low and 19 to code 63 at ff_hot_high.
+The tt code is 18, far below the 35 that the MIM alone predicts, because the array's wiring to bot (2 x 33.94 fF in its extraction), the string's own poly capacitance and the devices at rc add to the node. The schematic of the array, without that wiring, gave code 27 at tt (commit ded3a5a). The found codes leave 9 codes to code 0 at ss_cold_low and 34 to code 63 at ff_hot_high. Over the PVT corners the lowest code found is 6, at ss_hot_low (Bias block, Figures).
 
 ### Hand calculation
 
-tests/trimcal.test works the time constant out from unit values. Code c puts 32 + c units of 2120.3 ohm in series (the PDK's nominal unit at 27 C, as in doc/library.md) and 63 - c bit-0 switches, each taken as half the 47.0 ohm measured for trim_string_small's W = 1.5 um switches. The capacitance is 2 x 212.18 fF of MIM plus a third of the string's poly capacitance, 1.06e-4 F/m2 over 1.409 um by 10.08 um for each unit in series, because that capacitance is spread along the string. At code 27 this gives 57.18 ns against 59.71 ns simulated, 4.3% low. The MIM alone would give 53.4 ns.
+tests/trimcal.test works the time constant out from unit values. Code c puts 32 + c units of 2120.3 ohm in series (the PDK's nominal unit at 27 C, as in doc/library.md) and 63 - c bit-0 switches, each taken as half the 47.0 ohm measured for trim_string_small's W = 1.5 um switches. The capacitance is 2 x 212.18 fF of MIM, 2 x 33.94 fF of the array's wiring to bot (doc/library.md, MIM array) and a third of the string's poly capacitance, 1.06e-4 F/m2 over 1.409 um by 10.08 um for each unit in series, because that capacitance is spread along the string. At code 18 this gives 55.39 ns against 59.35 ns simulated, 6.7% low. The MIM alone would give 45.4 ns.
 
 ### Static current and device stress
 
-With cal low the replica draws only leakage (table above). The largest is 1.14 uA from vdd at ff_hot_high, and the hd cells draw little of it. In scratch operating points at code 44 (not kept), removing the hd cells lowered the vdd current from 1144 nA to 1124 nA, and removing the core inverters of the level shifters as well left under 0.1 uA.
+With cal low the replica draws only leakage (table above), at most 28 nA from either supply. rst_b is low at the operating point. With rst_b at vdd there the slow latch has no defined state, and at ff_hot_high the operating point left both of its NOR gates at 0.86 V, which drew 55 uA from vdd.
 
 With vdd at 0 V, vdd_ok low and vddio ramped to its corner level over 1 us, the replica drew 4.1 nA (tt), 0.13 nA (ss_cold_low) and 25 nA (ff_hot_high) from a vddio source of its own, averaged over the second microsecond after the ramp, in scratch runs of the testbench (not kept). The current was still falling slowly, at tt from 4.9 nA to 3.5 nA over that microsecond. During the ramp run_io, sample_io and pre_io rose to at most 0.46 V before vdd_ok_b turned the force NMOS on, and the replica's vddio current peaked briefly at 4.6 to 7.1 uA as vddio passed 0.83 to 1.14 V. With vdd_ok held high instead, the shifters settled in undefined states and the replica drew 16.2 uA at tt, 13.3 uA at ss_cold_low and 557 uA at ff_hot_high.
 
@@ -320,21 +326,21 @@ Unless named otherwise, the figures below come from `signoff run signoff/guard.t
 
 ### With the bias block
 
-Since commit 3215870 the detectors and the comparator take their bias from the bias block at trim code 27, not from an ideal 5 uA, and the eop deck steps at most 50 ps and sweeps its trips in 50 mV and 1 mV steps (doc/ci.md). The tables below are from `.ci/run` in a clean clone of 8238286 on six cores (`taskset -c 2-7`), against the earlier figures of the tables that follow. The bias current at code 27 is 5.04 uA at tt, 4.48 uA at ss_cold_low and 5.66 uA at ff_hot_high (Bias block).
+The detectors and the comparator take their bias from the bias block, at trim code 18 since commit fc70b14, and the comparator's load has had wider units since commit 15f25c7. The table below is from `.ci/run` in a clean clone of 7f24436 on two CPUs (`taskset -c 0,1`), and the changes named under it are against the same run of 8238286, at code 27 with the earlier load. The bias current at code 18 is 5.97 uA at tt, 5.31 uA at ss_cold_low and 6.73 uA at ff_hot_high (Bias block), against 5.04, 4.48 and 5.66 uA at code 27.
 
 | Corner | Edge (ns) | vt1 / vt2 (mV) | fire1_ns, J / K | skew (mV) | fire2_ns, J / K | lead2_ns, J / K | dribble_s2_fires | soa_violations |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_cold_low | 4 | 1041.9 / 999.4 | 1.149 / 1.272 | 77.5 | 0.876 / 0.876 | 3.06 / 3.06 | 0 | 0 |
-| ss_cold_low | 20 | 1041.9 / 999.4 | 1.272 / 1.341 | 77.5 | 1.226 / 1.226 | 4.84 / 4.79 | 0 | 0 |
-| tt | 4 | 933.6 / 880.9 | 1.467 / 1.253 | 96.5 | 0.827 / 0.827 | 3.05 / 3.05 | 0 | 0 |
-| tt | 20 | 933.6 / 880.9 | 1.219 / 1.286 | 96.5 | 1.139 / 1.138 | 4.87 / 4.87 | 0 | 0 |
-| ff_hot_high | 4 | 800.6 / 732.0 | 1.305 / 1.267 | 130.7 | 0.759 / 0.759 | 3.04 / 3.04 | 0 | 0 |
-| ff_hot_high | 20 | 800.6 / 732.0 | 1.201 / 1.265 | 130.7 | 0.940 / 0.938 | 4.85 / 4.87 | 0 | 0 |
+| ss_cold_low | 4 | 1051.0 / 1006.6 | 1.068 / 1.178 | 80.8 | 0.811 / 0.811 | 3.13 / 3.13 | 0 | 0 |
+| ss_cold_low | 20 | 1051.0 / 1006.6 | 1.185 / 1.240 | 80.8 | 1.098 / 1.097 | 5.01 / 4.96 | 0 | 0 |
+| tt | 4 | 945.3 / 890.1 | 1.368 / 1.162 | 100.7 | 0.772 / 0.771 | 3.11 / 3.12 | 0 | 0 |
+| tt | 20 | 945.3 / 890.1 | 1.138 / 1.196 | 100.7 | 1.019 / 1.018 | 4.99 / 4.96 | 0 | 0 |
+| ff_hot_high | 4 | 816.2 / 744.1 | 1.234 / 1.186 | 130.4 | 0.698 / 0.698 | 3.13 / 3.10 | 0 | 0 |
+| ff_hot_high | 20 | 816.2 / 744.1 | 1.132 / 1.173 | 130.4 | 0.805 / 0.805 | 4.96 / 4.96 | 0 | 0 |
 
-- The trips in the eop deck moved by at most 10.6 mV (vt1 at ff_hot_high, from 790.0 mV), and the gap vt1 - vt2 reads 42.5, 52.6 and 68.6 mV at ss_cold_low, tt and ff_hot_high against 43.8, 52.5 and 66.5 mV before. detector_order is judged on the trip testbench, which keeps its own 5 uA.
-- The skew in the eop deck moved from 84.9 to 77.5 mV at ss_cold_low and from 116.7 to 130.7 mV at ff_hot_high, where the bias at the frozen code is 10% under and 13% over 5 uA. Both stay inside the 67.5 to 134.2 mV of the 40 mismatch samples and the 30 to 200 mV of comparator_skew, which the cmp testbench judges with its own 5 uA.
-- fire1_ns moved by at most 0.20 ns (ff_hot_high, 4 ns edges, J-ended, 1.50 to 1.31 ns) and fire2_ns by at most 0.08 ns (ff_hot_high, 20 ns edges). The budgets of 2 ns and 1 ns at ss_cold_low with 4 ns edges still hold (1.27 and 0.88 ns).
-- jk.windows is 0 at the three corners and jk.floor_v 1.630, 1.630 and 1.631 V at ff_hot_high, ss_cold_low and tt. The upper detectors, which take no bias, read the same rise_v and hyst_mv to the printed digits.
+- The trips in the eop deck rose by 7 to 16 mV with the larger bias, and the gap vt1 - vt2 reads 44.4, 55.2 and 72.1 mV at ss_cold_low, tt and ff_hot_high. detector_order is judged on the trip testbench, which keeps its own 5 uA.
+- The skew in the eop deck reads 80.8, 100.7 and 130.4 mV, inside the 30 to 200 mV of comparator_skew, which the cmp testbench judges (Comparator).
+- fire1_ns fell by up to 0.10 ns and fire2_ns by up to 0.14 ns. The budgets of 2 ns and 1 ns at ss_cold_low with 4 ns edges hold (1.18 and 0.81 ns).
+- jk.windows is 0 at the three corners and jk.floor_v 1.631, 1.630 and 1.631 V at ff_hot_high, ss_cold_low and tt. The upper detectors, which take no bias, read the same rise_v and hyst_mv as at 8238286 to the printed digits.
 
 ### Trip points
 
@@ -376,16 +382,16 @@ eop.fire2_ns is the time from padp - padn crossing the comparator's skew, taken 
 
 The budget of 1 ns at ss_cold_low with 4 ns edges is met. With 20 ns edges the differential crosses the skew more slowly, so the same comparator takes longer, and fire2 still leads the padn minimum by almost 5 ns.
 
-The comparator testbench (benches/cmp) sweeps the pads about a common mode of 0 V and 0.3 V with arm high, times the ready gate from arm in SE0, and reads the supply current with the pads at 0 V. Since commit 69f88f8 it holds the comparator and the detector block, which carries the bias diode and gives the ready gate its SE0 inputs, in place of the whole guard. The figures below come from the same CI run at commit 5f0af15, and the CI run at 69f88f8 gave the same skew and ready time at the three corners to the last printed digit. The supply currents there are lower by at most 0.01 uA, without the window and the upper detectors.
+The comparator testbench (benches/cmp) sweeps the pads about a common mode of 0 V and 0.3 V with arm high, times the ready gate from arm in SE0, and reads the supply current with the pads at 0 V. Since commit 69f88f8 it holds the comparator and the detector block, which carries the bias diode and gives the ready gate its SE0 inputs, in place of the whole guard. The figures below come from the CI run at commit 7f24436 on two CPUs, with the wider load of commit 15f25c7. The earlier load gave 96.8 / 92.5, 85.3 / 83.0 and 121.1 / 109.4 mV of skew and 244.7, 227.2 and 277.3 uA armed, in the CI run at commit 5f0af15, with the same ready times.
 
 | Figure | tt | ss_cold_low | ff_hot_high |
 | --- | --- | --- | --- |
-| cmp.skew_mv at 0 V / 0.3 V | 96.8 / 92.5 | 85.3 / 83.0 | 121.1 / 109.4 |
+| cmp.skew_mv at 0 V / 0.3 V | 90.1 / 85.1 | 78.2 / 74.4 | 108.8 / 98.3 |
 | cmp.ready_ns | 9.2 | 9.3 | 10.1 |
-| supply current, disarmed (uA) | 7.82 | 7.41 | 8.30 |
-| supply current, armed (uA) | 244.7 | 227.2 | 277.3 |
+| supply current, disarmed (uA) | 7.82 | 7.41 | 8.29 |
+| supply current, armed (uA) | 246.0 | 228.5 | 280.2 |
 
-In 40 mismatch samples at tt the skew runs from 67.5 to 134.2 mV (mean 99.3 and 95.1 mV at 0 V and 0.3 V common mode, sigma 14.0 and 13.9 mV), so comparator_skew (30 to 200 mV) is met on the schematic. On the whole guard, in a fresh-clone run at commit e825826, the same seeds gave 73.2 to 128.2 mV (mean 99.7 and 95.7 mV, sigma 14.5 mV). The upper detectors and the window no longer come before the comparator in the netlist, and that alone moves each seed's draw. A scratch copy of the new testbench with those two blocks put back ahead of the comparator gave every sample of the e825826 run exactly. The stretch row comparator_skew_target (50 to 150 mV) is met at the CI corners. The comparator draws nothing while disarmed, so it takes nothing of the idle budget. Armed, it draws about 230 to 270 uA for about 100 ns in each EOP.
+In 40 mismatch samples at tt the skew runs from 56.1 to 116.3 mV (mean 91.9 and 86.8 mV at 0 V and 0.3 V common mode, sigma 13.0 and 12.6 mV), so comparator_skew (30 to 200 mV) is met on the schematic. With the earlier load the samples ran from 67.5 to 134.2 mV, and on the whole guard, in a fresh-clone run at commit e825826, the same seeds gave 73.2 to 128.2 mV (mean 99.7 and 95.7 mV, sigma 14.5 mV). The upper detectors and the window no longer come before the comparator in the netlist, and that alone moves each seed's draw. A scratch copy of the new testbench with those two blocks put back ahead of the comparator gave every sample of the e825826 run exactly. The stretch row comparator_skew_target (50 to 150 mV) is met at the CI corners. The comparator draws nothing while disarmed, so it takes nothing of the idle budget. Armed, it draws about 230 to 280 uA at 5 uA of bias for about 100 ns in each EOP.
 
 ### Upper detectors
 

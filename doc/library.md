@@ -47,7 +47,7 @@ The guard's detector block (cells/det.sch) uses two cells drawn with it, listed 
 | ratioed_det_p | W = 4, L = 0.5 | W = 1, L = 0.5, gate on vcasc | W = 2 (2 x 1), L = 0.5, gate on vbp | 3.87 x 17.16 | 66.4 |
 | ratioed_det_n | W = 8 (2 x 4), L = 0.5 | W = 1, L = 0.5, gate on vcasc | W = 2 (2 x 1), L = 0.5, gate on vbp | 3.87 x 17.16 | 66.4 |
 
-The bias block (cells/bias.sch) and the RC replica (cells/trimcal.sch) use four more guard cells, drawn by the cascode mirror and trim string generators and built the same way. All four passed drc and lvs in `signoff run signoff/guard.toml --only drc,lvs` at commit 3215870. The areas below are the CELL.area_um2 of that run, and the sizes are the bounding boxes of the build/gds/CELL.gds it checked.
+The bias block (cells/bias.sch) and the RC replica (cells/trimcal.sch) use four more guard cells, drawn by the cascode mirror and trim string generators and built the same way. The bias block holds bias_r1 twice, as R1 and as the supply check's xrd. signoff/guard.toml also lists mim_array_small, the replica's capacitor, so that its extraction is checked there and the bias and trimcal testbenches can take it (doc/guard.md, Bias block, Testbench). All four passed drc and lvs in `signoff run signoff/guard.toml --only drc,lvs` at commit 3215870. The areas below are the CELL.area_um2 of that run, and the sizes are the bounding boxes of the build/gds/CELL.gds it checked.
 
 | Guard cell | Generator and parameters | Devices | Ports | Size (um) | Area (um2) |
 | --- | --- | --- | --- | --- | --- |
