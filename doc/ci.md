@@ -59,7 +59,29 @@ Both runs of each commit were made at once from fresh clones with an empty HOME,
 | tests/bias.test, three bias runs and stand-ins | | 234.6 s | 380.9 s |
 | tests/trimcal.test, three trimcal runs | | 84.3 s | 78.1 s |
 
-Every bench's `minutes` in signoff/guard.toml is at least three times its longest run on two CPUs: trip 1, cmp 1, trimcal 5, bias 20, upper 8, eop 25 and jk 20. The bias and trimcal testbenches run only inside their test suites, three corners at once, where their runs took up to 381 s and 78 s. A clean clone of 30f9215 on cores 2 to 7, before the bias and trimcal minutes were raised to these values, ended with rc 0 and "463 passed, 0 failed" in 821.8 s.
+At 8238286 every bench's `minutes` in signoff/guard.toml was at least three times its longest run on two CPUs: trip 1, cmp 1, trimcal 5, bias 20, upper 8, eop 25 and jk 20. The bias and trimcal testbenches run only inside their test suites, three corners at once, where their runs took up to 381 s and 78 s. A clean clone of 30f9215 on cores 2 to 7, before the bias and trimcal minutes were raised to these values, ended with rc 0 and "463 passed, 0 failed" in 821.8 s.
+
+## Runs at commits 7f24436 and d884e2f
+
+Since fc70b14 the bias and trimcal testbenches take the drawn cells from their extractions (`make extracted`, benches/extracted.tcl), which made each bias run about three times as costly, and tests/bias.test runs two more corners (sf_cold_low and sf_cold_split_down). Since 7f24436 the bias testbench's trim trials step 200 ps, as the trimcal testbench's do, and the five bias runs share one `signoff sim`. tests/cmp.test gained one cmp run at ss_hot_low (cmp-hot-low-skew).
+
+| Run | Cores | Wall time | CPU time (user + sys) | Result |
+| --- | --- | --- | --- | --- |
+| 7f24436 | 2 (`taskset -c 0,1`), with a 45-corner bias run on cores 4 to 7 | 2800.7 s (46.7 min) | 5207.7 s | rc 0, "467 passed, 0 failed", primitives SIGNOFF PASS, guard SIGNOFF OPEN |
+| d884e2f | 2 (`taskset -c 0,1`), nothing else running | 2472.9 s (41.2 min) | 4718.1 s (78.6 min) | rc 0, "467 passed, 0 failed", primitives SIGNOFF PASS, guard SIGNOFF OPEN |
+
+Both were fresh clones with an empty HOME. The first run went over the 45 minutes while other work loaded the machine. The second leaves 3.8 minutes of margin, so the legs and the FSM will need further levers.
+
+| Suite or check, d884e2f on 2 CPUs | Wall time |
+| --- | --- |
+| tests/bias.test (five bias runs, the longest 402 s, and stand-ins) | 989.6 s |
+| tests/trimcal.test (three trimcal runs, the longest 76 s) | 145.8 s |
+| tests/cmp.test (with the ss_hot_low run) | 41.6 s |
+| guard pex and lvs (with mim_array_small) | 190 s |
+| guard spec | 1016 s |
+| guard faults | 354 s |
+
+The bias and trimcal `minutes` (25 and 5) are at least three times their longest runs, 494 s and 85 s in the loaded run of 7f24436.
 
 ## Time by testbench and fault
 
