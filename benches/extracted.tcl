@@ -46,6 +46,9 @@ proc split_cells {text} {
         }
         lappend rest $line
     }
+    if {$name ne {}} {
+        fail "subcircuit $name has no .ends"
+    }
     list $cells $rest
 }
 

@@ -535,9 +535,10 @@ proc biasSimLogs {} {
 }
 
 proc biasSimValues {corner name} {
-    set values [figureValue [logFigures [dict get [biasSimLogs] $corner]] $name]
+    set log [dict get [biasSimLogs] $corner]
+    set values [figureValue [logFigures $log] $name]
     if {$values eq "missing"} {
-        error "$corner printed no $name"
+        error "$corner printed no $name: [lsearch -all -inline -regexp [split $log \n] {^error}]"
     }
     return $values
 }
@@ -558,24 +559,16 @@ foreach corner $biasCorners {
 # that the search finds, and pgood must stay high in the vddio sweep from
 # 100 mV under the specification's lowest vddio upwards. The start-up is
 # held to 5% in both supply orders, as at the CI corners.
-proc biasPvtValues {corner name} {
-    set log [dict get [biasSimLogs] $corner]
-    set values [figureValue [logFigures $log] $name]
-    if {$values eq "missing"} {
-        error "$corner printed no $name: [lsearch -all -inline -regexp [split $log \n] {^error}]"
-    }
-    return $values
-}
 
 foreach corner $biasPvtCorners {
     test bias-pvt-$corner "pgood is high at the searched code and from 2.87 V of vddio upwards at $corner" -body {
-        set level [biasPvtValues $corner pg_vddio_v]
-        puts "bias: $corner code [biasPvtValues $corner trim_code], idet [biasPvtValues $corner idet_ua] uA, pgood from $level V"
+        set level [biasSimValues $corner pg_vddio_v]
+        puts "bias: $corner code [biasSimValues $corner trim_code], idet [biasSimValues $corner idet_ua] uA, pgood from $level V"
         expr {$level <= 2.87}
     } -result 1
 
     test bias-pvt-startup-$corner "the start-up in both supply orders at $corner" -body {
-        set startup [biasPvtValues $corner startup_err_pct]
+        set startup [biasSimValues $corner startup_err_pct]
         puts "bias: $corner startup error $startup %"
         list [llength $startup] [expr {max(abs([lindex $startup 0]), abs([lindex $startup 1])) <= 5}]
     } -result {2 1}

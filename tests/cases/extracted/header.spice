@@ -1,0 +1,2 @@
+* header
+.temp 27

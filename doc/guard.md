@@ -156,7 +156,7 @@ At sf, -40 C and code 9 the low state also holds at the corner's own vddio of 2.
 
 The testbench (benches/bias/) holds trim_shift, bias and trimcal, with the detector's bias diode as the load on ibias_det through an ammeter. trim[5:0], en and cal follow vdd, as vdd-domain inputs would. The trim search (benches/trimcal/search.control) first sets the code from slow, then the deck measures at that code.
 
-signoff keeps a block without layout on its schematic down to its drawn cells, so the replica's MIM array would lack the wiring capacitance of its layout (doc/library.md, MIM array). The bias and trimcal benches therefore run as commands (benches/extracted.tcl). The script takes signoff's corner header and netlist, puts the extractions of bias_r1, bias_r2, bias_sink, rc_string and mim_array_small in place of their schematics (`make extracted` writes them to build/extracted with `signoff extract`) and runs the deck. pnp_bias_large and the blocks themselves stay schematic.
+signoff keeps a block without layout on its schematic down to its drawn cells, so the replica's MIM array would lack the wiring capacitance of its layout (doc/library.md, MIM array). The bias and trimcal benches therefore run as commands (benches/extracted.tcl). The script takes signoff's corner header and netlist, puts the extractions of bias_r1, bias_r2, bias_sink, rc_string and mim_array_small in place of their schematics (`make extracted` writes them to build/extracted with `signoff extract`) and runs the deck. pnp_bias_large and the blocks themselves stay schematic. tests/extracted.test runs the script on a bench of two resistor cells, whose current is known only when signoff's copy and the extraction each take their place, and on missing or garbled inputs, which must stop it.
 
 | Figure | Definition |
 | --- | --- |
