@@ -143,14 +143,14 @@ pgood rises once a raw condition has held for a delay, and falls as soon as the 
 
 - The raw condition is the AND of en (level-shifted), vdd_ok and supply_ok.
 - vdd_ok comes from mnv, an NMOS with its gate on vdd, against three W = 0.42, L = 20 PMOS in series from vddio, so it turns on near the NMOS threshold. mcvx, a PMOS capacitor from the detector node to vddio, makes that node follow a vddio ramp. Without it the weak pull-up lagged the ramp and vdd_ok read high with vdd absent.
-- supply_ok compares a half-current copy of the core's diode branch with a fixed fraction of the core current. The copy's source sits above its own PNP by the drop across xrd, a copy of bias_r1 on the same code, which carries the copy's current and that of its mirror (mnx2). Both strings follow the same law in the code, so the drop is a fixed fraction of the reference voltage, about 0.21 V at every corner and code, and no longer grows with the res corner and the trimmed current. In DC sweeps of vddio from 2.0 V at codes 0, 6, 9, 18, 36 and 63 and all 45 corners of signoff/guard_pvt.toml (scratch runs of the bias testbench at commit 0422318, not kept), supply_ok fell at 2.73 V at most (sf, -40 C, code 0), so pgood holds at the lowest vddio of the specification at every code with 0.24 V to spare. In 12 mismatch samples at sf_cold_low and code 0 (same scratch runs) it fell at 2.75 V at most. The check now falls near the point where the core itself runs short. At tt and code 18 the core current is 5% low at 2.47 V and supply_ok falls at 2.40 V.
+- supply_ok compares a half-current copy of the core's diode branch with a fixed fraction of the core current. The copy's source sits above its own PNP by the drop across xrd, a copy of bias_r1 on the same code, which carries the copy's current and that of its mirror (mnx2). Both strings follow the same law in the code, so the drop is a fixed fraction of the reference voltage and no longer grows with the res corner and the trimmed current. It read 0.205 to 0.219 V at tt, ss_cold_low, ff_hot_high and sf_cold_low at their searched codes (scratch operating points of this circuit, not kept). In DC sweeps of vddio from 2.0 V at codes 0, 6, 9, 18, 36 and 63 and all 45 corners of signoff/guard_pvt.toml (scratch runs of the bias testbench at commit 0422318, not kept), supply_ok fell at 2.73 V at most (sf, -40 C, code 0), so pgood holds at the lowest vddio of the specification at every code with 0.24 V to spare. In 12 mismatch samples at sf_cold_low and code 0 (same scratch runs) it fell at 2.75 V at most. The check now falls near the point where the core itself runs short. At tt and code 18 the core current is 5% low at 2.47 V and supply_ok falls at 2.40 V (scratch DC sweeps of this circuit, not kept).
 - The delay is a MOS capacitor (W = L = 8) charged by a copy of the core current of about 0.2 uA and discharged at once while the raw condition is false. It lasts about 0.8 us at tt and covers the reference's settling.
 
 The en level shifter and those of trim_shift and trimcal are held low by vdd_ok, so they are defined while vdd is absent. en low switches the core off (vbp to vddio, vbn to vss) and cuts the start-up's pull-up, so the block draws only the vdd detector's current and leakage. A bias-off request from the legs comes with the legs.
 
-Below its knee the reference can sit in a low-current state, in which supply_ok reads high, because every copy of the current that it compares is scaled down with the core. With the schematic MIM array at ss_cold_low (commit 3215870), a DC sweep of vddio upwards left the reference there from about 2.35 V to 2.45 V at about 40% of its current, and pgood stayed high only from about 2.7 V upwards. In a slow vddio ramp pgood can rise before vddio reaches its range, at tt as well as at ss_cold_low. At tt, with vdd up first and vddio ramped from 0 to 3.3 V over 100 us, pgood rose at 60.2 us with vddio at 1.92 V, far under the specification's lowest vddio of 2.97 V (a scratch run of the testbench at commit 0422318, not kept). The 1 us ramps of the testbench do not show it.
+Below its knee the reference can sit in a low-current state, in which supply_ok reads high, because every copy of the current that it compares is scaled down with the core. With the schematic MIM array and the earlier supply check (before commit fc70b14), at ss_cold_low, a DC sweep of vddio upwards left the reference there from about 2.35 V to 2.45 V at about 40% of its current, and pgood stayed high only from about 2.7 V upwards. In a slow vddio ramp pgood can rise before vddio reaches its range, at tt as well as at ss_cold_low. At tt, with vdd up first and vddio ramped from 0 to 3.3 V over 100 us, pgood rose at 60.2 us with vddio at 1.92 V, far under the specification's lowest vddio of 2.97 V (a scratch run of the testbench at commit 0422318, not kept). The 1 us ramps of the testbench do not show it.
 
-At sf, -40 C and code 9 the low state also holds at the corner's own vddio of 2.97 V. The vdd-first start-up of the testbench at sf_cold_low and sf_cold_split_down ends its 6 us run with the reference at 40% of its current and both PNPs nearly off (na 0.44 V), while pgood is high. The earlier supply check ends the same run in the same state (a scratch run at code 9, not kept). Both cases are listed misses (tests/misses, plan:bias:startup_vdd_first).
+At sf, -40 C and code 9 the low state also holds at the corner's own vddio of 2.97 V. The vdd-first start-up of the testbench at sf_cold_low and sf_cold_split_down ends its 6 us run with the reference at 40% of its current and both PNPs nearly off (na 0.44 V), while pgood is high. The earlier supply check ends the same run in the same state (a scratch run at code 9 with the netlists of commit fc70b14, not kept). Both cases are listed misses (tests/misses, plan:bias:startup_vdd_first).
 
 ### Testbench
 
@@ -288,7 +288,7 @@ The figures below come from `signoff sim signoff/guard.toml trimcal`, with rc_st
 | ss_cold_low | 9 | 59.301 | -1.35 | 73.677 | 22.57 | 0.18 / 0.11 |
 | ff_hot_high | 29 | 59.679 | -0.72 | 47.618 | -20.78 | 21.3 / 27.9 |
 
-The search keeps the largest code whose verdict is low, so the found time constant lies up to one code below the target. A code moves it by about 1.1 ns at tt. With the schematic of mim_array_small (commit 3215870, scratch runs not kept), a decay read between v0 e^-0.1 and v0 e^-0.6, before the strobe, gave the same time constant to within 0.2% at all three corners, so the strobe's kickback does not disturb the figure. In the same runs the release lagged its clk edge by 0.39 to 0.73 ns and the strobe by 0.42 to 0.78 ns, so the strobe came 41.68 to 41.72 ns after the release, against 41.67 ns for two periods.
+The search keeps the largest code whose verdict is low, so the found time constant lies up to one code below the target. A code moves it by about 1.1 ns at tt by the hand calculation below. With the schematic of mim_array_small (commit 3215870, scratch runs not kept), a decay read between v0 e^-0.1 and v0 e^-0.6, before the strobe, gave the same time constant to within 0.2% at all three corners, so the strobe's kickback does not disturb the figure. In the same runs the release lagged its clk edge by 0.39 to 0.73 ns and the strobe by 0.42 to 0.78 ns, so the strobe came 41.68 to 41.72 ns after the release, against 41.67 ns for two periods.
 
 The tt code is 18, far below the 35 that the MIM alone predicts, because the array's wiring to bot (2 x 33.94 fF in its extraction), the string's own poly capacitance and the devices at rc add to the node. The schematic of the array, without that wiring, gave code 27 at tt (commit ded3a5a). The found codes leave 9 codes to code 0 at ss_cold_low and 34 to code 63 at ff_hot_high. Over the PVT corners the lowest code found is 6, at ss_hot_low (Bias block, Figures).
 
@@ -298,7 +298,7 @@ tests/trimcal.test works the time constant out from unit values. Code c puts 32 
 
 ### Static current and device stress
 
-With cal low the replica draws only leakage (table above), at most 28 nA from either supply. rst_b is low at the operating point. With rst_b at vdd there the slow latch has no defined state, and at ff_hot_high the operating point left both of its NOR gates at 0.86 V, which drew 55 uA from vdd.
+With cal low the replica draws only leakage (table above), at most 28 nA from either supply. rst_b is low at the operating point. With rst_b at vdd there the slow latch has no defined state, and at ff_hot_high the operating point left both of its NOR gates at 0.86 V, which drew 55 uA from vdd (`signoff sim signoff/guard.toml trimcal` on the sources of commit fc70b14).
 
 With vdd at 0 V, vdd_ok low and vddio ramped to its corner level over 1 us, the replica drew 4.1 nA (tt), 0.13 nA (ss_cold_low) and 25 nA (ff_hot_high) from a vddio source of its own, averaged over the second microsecond after the ramp, in scratch runs of the testbench (not kept). The current was still falling slowly, at tt from 4.9 nA to 3.5 nA over that microsecond. During the ramp run_io, sample_io and pre_io rose to at most 0.46 V before vdd_ok_b turned the force NMOS on, and the replica's vddio current peaked briefly at 4.6 to 7.1 uA as vddio passed 0.83 to 1.14 V. With vdd_ok held high instead, the shifters settled in undefined states and the replica drew 16.2 uA at tt, 13.3 uA at ss_cold_low and 557 uA at ff_hot_high.
 
@@ -391,7 +391,7 @@ The comparator testbench (benches/cmp) sweeps the pads about a common mode of 0 
 | supply current, disarmed (uA) | 7.82 | 7.41 | 8.29 |
 | supply current, armed (uA) | 246.0 | 228.5 | 280.2 |
 
-In 40 mismatch samples at tt the skew runs from 56.1 to 116.3 mV (mean 91.9 and 86.8 mV at 0 V and 0.3 V common mode, sigma 13.0 and 12.6 mV), so comparator_skew (30 to 200 mV) is met on the schematic. With the earlier load the samples ran from 67.5 to 134.2 mV, and on the whole guard, in a fresh-clone run at commit e825826, the same seeds gave 73.2 to 128.2 mV (mean 99.7 and 95.7 mV, sigma 14.5 mV). The upper detectors and the window no longer come before the comparator in the netlist, and that alone moves each seed's draw. A scratch copy of the new testbench with those two blocks put back ahead of the comparator gave every sample of the e825826 run exactly. The stretch row comparator_skew_target (50 to 150 mV) is met at the CI corners. The comparator draws nothing while disarmed, so it takes nothing of the idle budget. Armed, it draws about 230 to 280 uA at 5 uA of bias for about 100 ns in each EOP.
+In 40 mismatch samples at tt the skew runs from 56.1 to 116.3 mV (mean 91.9 and 86.8 mV at 0 V and 0.3 V common mode, sigma 13.0 and 12.6 mV), so comparator_skew (30 to 200 mV) is met on the schematic. With the earlier load the samples ran from 67.5 to 134.2 mV (`signoff sim signoff/guard.toml cmp --at ibias_ua=5,7.5` at commit 582ea7c), and on the whole guard, in a fresh-clone run at commit e825826, the same seeds gave 73.2 to 128.2 mV (mean 99.7 and 95.7 mV, sigma 14.5 mV). The upper detectors and the window no longer come before the comparator in the netlist, and that alone moves each seed's draw. A scratch copy of the new testbench with those two blocks put back ahead of the comparator gave every sample of the e825826 run exactly. The stretch row comparator_skew_target (50 to 150 mV) is met at the CI corners. The comparator draws nothing while disarmed, so it takes nothing of the idle budget. Armed, it draws about 230 to 280 uA at 5 uA of bias for about 100 ns in each EOP.
 
 ### Upper detectors
 
